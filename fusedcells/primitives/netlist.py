@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# netlist.py : flat transistor schematic of a primitive, through Hdl21
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import hdl21 as h
+import sky130_hdl21 as sky
+
+from ..tech import device_kind
+
+PRIMITIVES = {
+    "nfet_01v8": sky.primitives.NMOS_1p8V_STD,
+    "pfet_01v8": sky.primitives.PMOS_1p8V_STD,
+    "nfet_01v8_lvt": sky.primitives.NMOS_1p8V_LOW,
+    "pfet_01v8_lvt": sky.primitives.PMOS_1p8V_LOW,
+}
+
+
+@dataclass
+class Mos:
+    name: str
+    kind: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    source: tuple[float, float]      # area, perimeter
+    drain: tuple[float, float]
+
+
+@dataclass
+class Circuit:
+    """Ports, nets and one MOS instance per drawn finger."""
+    name: str
+    ports: list[str]
+    body: str = "B"
+    devices: list[Mos] = field(default_factory=list)
+
+    def mos(self, name, kind, d, g, s, w, l, source, drain, b=None):
+        device_kind(kind)
+        if any(device.name == name for device in self.devices):
+            raise ValueError(f"{self.name}: instance {name} repeats")
+        self.devices.append(Mos(name, kind, d, g, s, b or self.body, w, l, source, drain))
+
+    def nets(self) -> list[str]:
+        seen = list(self.ports)
+        for device in self.devices:
+            for net in (device.d, device.g, device.s, device.b):
+                if net not in seen:
+                    seen.append(net)
+        return seen
+
+    def module(self) -> h.Module:
+        module = h.Module(name=self.name)
+        signals = {}
+        for net in self.nets():
+            if net in self.ports:
+                signals[net] = module.add(h.Port(name=net))
+            else:
+                signals[net] = module.add(h.Signal(name=net))
+        for device in self.devices:
+            params = sky.Sky130MosParams(
+                w=device.w, l=device.l, nf=1, mult=1, m=1,
+                ad=h.Literal(f"{device.drain[0]:.6g}"), As=h.Literal(f"{device.source[0]:.6g}"),
+                pd=h.Literal(f"{device.drain[1]:.6g}"), ps=h.Literal(f"{device.source[1]:.6g}"),
+                nrd=h.Literal("0"), nrs=h.Literal("0"))
+            primitive = PRIMITIVES[device.kind](params)
+            instance = primitive(d=signals[device.d], g=signals[device.g],
+                                 s=signals[device.s], b=signals[device.b])
+            module.add(instance, name=f"m_{device.name}")
+        return module
