@@ -7,13 +7,16 @@ import sys
 from pathlib import Path
 
 from . import cells, views
-from .primitives import mirror_array
+from .primitives import device_row, mirror_array
 
 
 def built_cells():
     for spec in cells.MIRRORS:
         array = mirror_array.build(spec)
         yield array.name, array.canvas, array.circuit
+    for spec in cells.ROWS:
+        row = device_row.build(spec)
+        yield row.name, row.canvas, row.circuit
 
 
 def main(argv=None) -> int:

@@ -2,19 +2,34 @@
 # cells.py : the signed-off cells and their sizes
 # ----------------------------------------------------------------------------
 
+from .primitives.device_row import RowSpec
 from .primitives.mirror_array import MirrorDevice, MirrorSpec
 
 # pump mirror arrays
 N_ARRAY = MirrorSpec(
-    kind="nfet_01v8", w=3.0, l=4.0, cascode_l=0.5, rows=3,
+    kind="nfet_01v8", w=4.0, l=4.0, cascode_l=0.5, rows=3,
     devices=(MirrorDevice("REF", 1), MirrorDevice("FEED", 5), MirrorDevice("DN", 5),
              MirrorDevice("DNSU", 15, cascode_gate="CASSU")),
 )
 
 P_ARRAY = MirrorSpec(
-    kind="pfet_01v8", w=8.0, l=1.6, cascode_l=0.5, rows=2,
+    kind="pfet_01v8", w=8.0, l=2.4, cascode_l=0.5, rows=2,
     devices=(MirrorDevice("REF", 4), MirrorDevice("UP", 4),
              MirrorDevice("UPSU", 12, cascode_gate="CASSU")),
 )
 
-MIRRORS = [N_ARRAY, P_ARRAY]
+# a plain two-device mirror, to exercise the generator without cascodes
+PLAIN = MirrorSpec(
+    kind="nfet_01v8", w=2.0, l=1.0, cascode_l=None, rows=1,
+    devices=(MirrorDevice("R", 2), MirrorDevice("O", 4)),
+)
+
+MIRRORS = [N_ARRAY, P_ARRAY, PLAIN]
+
+# interdigitated rows
+ROWS = [
+    RowSpec(kind="nfet_01v8", w=2.0, l=0.5, pattern="ABBA", fingers=2, sources=(("A", "S"), ("B", "S"))),
+    RowSpec(kind="pfet_01v8", w=2.0, l=0.5, pattern="ABAB", fingers=2),
+    RowSpec(kind="nfet_01v8_lvt", w=1.0, l=0.15, pattern="AB", fingers=4),
+    RowSpec(kind="pfet_01v8_lvt", w=1.0, l=0.35, pattern="ABCCBA", fingers=2, sources=(("A", "S"), ("B", "S"))),
+]

@@ -100,7 +100,7 @@ def layout_stripe(stripe: Stripe) -> None:
         x = item.x1
 
 
-def draw_stripe(canvas: Canvas, stripe: Stripe) -> None:
+def draw_stripe(canvas: Canvas, stripe: Stripe, implant: bool = True) -> None:
     """Diffusion, implant, threshold layer, gates and source/drain contacts."""
     if stripe.w < stripe.kind.min_w - 1e-9:
         raise ValueError(f"finger width {stripe.w} um is below {stripe.kind.min_w} um for {stripe.kind.name}")
@@ -108,8 +108,9 @@ def draw_stripe(canvas: Canvas, stripe: Stripe) -> None:
     x0, x1, y0, y1 = stripe.x0, stripe.x1, stripe.y0, stripe.y1
     canvas.rect(tech.DIFF, x0, y0, x1, y1)
 
-    implant = tech.NSDM if stripe.kind.polarity == "n" else tech.PSDM
-    canvas.rect(implant, x0 - tech.SDM_ENCL, y0 - tech.SDM_ENCL, x1 + tech.SDM_ENCL, y1 + tech.SDM_ENCL)
+    if implant:
+        layer = tech.NSDM if stripe.kind.polarity == "n" else tech.PSDM
+        canvas.rect(layer, x0 - tech.SDM_ENCL, y0 - tech.SDM_ENCL, x1 + tech.SDM_ENCL, y1 + tech.SDM_ENCL)
 
     for finger in stripe.fingers:
         bottom = finger.poly_bottom if finger.poly_bottom is not None else y0 - tech.POLY_ENDCAP

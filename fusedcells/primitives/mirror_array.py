@@ -171,8 +171,8 @@ def build(spec: MirrorSpec) -> MirrorArray:
     bottom_tap_y = snap(routing.TAP_HEIGHT / 2)
     top_tap_y = snap(stripes[-1][0].y1 + top_extent + tap_gap + routing.TAP_HEIGHT / 2)
     for y in (bottom_tap_y, top_tap_y):
-        routing.tap_stripe(canvas, kind.polarity, tap_x0 + 0.2, x_end, y)
-        canvas.rect(tech.MET1, tap_x0, y - routing.BUS / 2, tap_x0 + routing.BUS, y + routing.BUS / 2)
+        strip = routing.tap_stripe(canvas, kind.polarity, tap_x0 + 0.2, x_end, y)
+        canvas.rect(tech.MET1, tap_x0, strip[1], strip[0] + 0.1, strip[3])
 
     for net, ys in buses.items():
         for y in ys:
