@@ -16,7 +16,7 @@
 vdd vdd 0 {vdd}
 
 * N array and its bias
-xn nref ncas ncas nfeed ndn ndnsu 0 mirror_n_1x5x5x15_w4l4c0p5_r3
+xn nref ncas ncas nfeed ndn ndnsu 0 mirror_n_1x5x5x15b_w4l4c0p5_r3
 in    vdd nref {iref_n}
 encas ncas ncas_i nref 0 1
 vncas ncas_i 0 {dvcas_n}
@@ -26,7 +26,7 @@ vmdn   nhold ndn 0
 vmdnsu nhold ndnsu 0
 
 * P array and its bias
-xp pref pcas pcas pup pupsu vdd mirror_p_4x4x12_w8l2p4c0p5_r2
+xp pref pcas pcas pup pupsu vdd mirror_p_4x4x12b_w8l2p4c0p5_r2
 ip    pref 0 {iref_p}
 epcas pcas pcas_i pref 0 1
 vpcas pcas_i 0 {-dvcas_p}

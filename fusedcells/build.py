@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import shutil
 import sys
 from pathlib import Path
 
@@ -25,6 +26,9 @@ def main(argv=None) -> int:
     parser.add_argument("--list", action="store_true", help="print the cell names and stop")
     args = parser.parse_args(argv)
     out = Path(args.out)
+    if not args.list:
+        for view in ("gds", "netlists", "lef"):
+            shutil.rmtree(out / view, ignore_errors=True)
     for name, canvas, circuit in built_cells():
         if args.list:
             print(name)

@@ -126,13 +126,18 @@ def test_layout_centroids_within_bound(array):
 # cell names
 
 def test_cell_name_of_n_array(array):
-    assert SPEC.cell_name() == "mirror_n_1x5x5x15_w4l4c0p5_r3"
+    assert SPEC.cell_name() == "mirror_n_1x5x5x15b_w4l4c0p5_r3"
     assert array.name == SPEC.cell_name()
 
 
 @pytest.mark.parametrize("change", [{"w": SPEC.w + 0.5}, {"l": SPEC.l / 2}, {"cascode_l": 1.0}, {"rows": 1}])
 def test_size_changes_name(change):
     assert replace(SPEC, **change).cell_name() != SPEC.cell_name()
+
+
+def test_cascode_grouping_changes_name():
+    same_bias = tuple(replace(device, cascode_gate="CAS") for device in SPEC.devices)
+    assert replace(SPEC, devices=same_bias).cell_name() != SPEC.cell_name()
 
 
 # refused specs

@@ -66,7 +66,9 @@ class MirrorSpec:
     def cell_name(self) -> str:
         polarity = device_kind(self.kind).polarity
         vt = "lvt" if self.kind.endswith("_lvt") else ""
-        counts = "x".join(str(device.units) for device in self.devices)
+        # a device on the second or a later cascode gate net is marked b, c, ...
+        marks = {net: "" if k == 0 else chr(ord("a") + k) for k, net in enumerate(self.cascode_nets)}
+        counts = "x".join(f"{device.units}{marks.get(device.cascode_gate, '')}" for device in self.devices)
         size = f"w{_num(self.w)}l{_num(self.l)}"
         if self.cascode_l is not None:
             size += f"c{_num(self.cascode_l)}"

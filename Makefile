@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# Makefile : views, tests and sign-off of fusedcells
+# ----------------------------------------------------------------------------
+
+SHELL       := bash
+.SHELLFLAGS := -euo pipefail -c
+
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+SIGNOFF ?= signoff
+CONFIGS := signoff/primitives.toml signoff/fastlock_cp.toml
+
+# prints how long a stage took
+STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
+
+.PHONY: all venv views signoff test unit clean
+
+all: views
+
+# virtual environment, pinned
+$(PY): requirements.txt
+	@$(STAGE) \
+	$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info[:2] == (3, 11) else "python 3.11 is needed for the venv")'; \
+	$(PYTHON) -m venv $(VENV); \
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt; \
+	touch $(PY)
+
+venv: $(PY)
+
+# netlists, GDS and LEF of every cell; the committed views must equal these
+views: $(PY)
+	@$(STAGE) $(PY) -m fusedcells.build --out build
+
+# every configuration is run, and a FAIL or ERROR in any of them fails the target
+signoff: views
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH; it is needed to sign off"; exit 1; }
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) run $$config || status=1; \
+	  echo "stage signoff $$config: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$status
+
+unit: $(PY)
+	@$(STAGE) $(PY) -m pytest -q -p no:cacheprovider tests
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+# fusedcells
+
+fusedcells is a Python library of SKY130 analog layout primitives and the fast-lock charge pump of a fractional-N synthesizer built from them. Every cell is generated from source: a generator draws the layout with klayout.db, writes the schematic through Hdl21 and sky130-hdl21, and writes a LEF abstract from the drawn cell.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make signoff` | creates the virtual environment if needed, builds every netlist, GDS and LEF into build/, and runs `signoff run` on every configuration in signoff/ |
+| `make test` | runs the unit tests, then the same sign-off |
+
+Both commands do their own set-up on a fresh machine. `.ci/run` installs the Debian packages it uses, runs `make test`, prints signoff/pending and fails on a SIGNOFF FAIL or SIGNOFF ERROR verdict.
+
+## Tools needed
+
+| Tool | Use |
+|---|---|
+| python 3.11 | the virtual environment .venv, pinned in requirements.txt |
+| `signoff` | the sign-off command of this machine, which runs KLayout, Magic, netgen and ngspice 45 |
+| make, git | the build and CI |
+
+The process kit is sky130A under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints whole.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| fusedcells/tech.py | sky130A layers, design rules and grid |
+| fusedcells/draw/ | diffusion stripes, contacts, vias, buses, pins and labels |
+| fusedcells/primitives/ | device_row, mirror_array and the common-centroid placer |
+| fusedcells/cells.py | the cells that are signed off, with their sizes |
+| fusedcells/views.py | netlist, GDS and LEF writers |
+| benches/ | ngspice decks |
+| signoff/ | configurations, locked limits and the pending list |
+| netlists/, lef/ | committed views, held equal to the built ones by sign-off |
+| tests/ | pytest |
+| doc/ | datasheets and the design review table |
+
+## Working on a cell
+
+    make views
+    signoff sim signoff/primitives.toml mirror --schematic
+    signoff run signoff/primitives.toml
+
+After a generator changes, copy the rebuilt views into the repository (`cp build/netlists/*.spice netlists/` and `cp build/lef/*.lef lef/`), because sign-off compares them. GDS, extraction output and waveforms are never committed.
