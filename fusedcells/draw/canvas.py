@@ -73,5 +73,16 @@ class Canvas:
         box = region.bbox()
         return (box.left * tech.DBU, box.bottom * tech.DBU, box.right * tech.DBU, box.top * tech.DBU)
 
+    def gate_area(self) -> float:
+        """Area of poly over diffusion, in um2."""
+        poly = kdb.Region(self.cell.begin_shapes_rec(self.index(tech.POLY)))
+        diff = kdb.Region(self.cell.begin_shapes_rec(self.index(tech.DIFF)))
+        return (poly & diff).area() * tech.DBU * tech.DBU
+
+    def area(self) -> float:
+        """Bounding-box area, in um2."""
+        box = self.cell.bbox()
+        return box.width() * box.height() * tech.DBU * tech.DBU
+
     def write(self, path: str) -> None:
         self.layout.write(path)

@@ -12,7 +12,7 @@ Every row ends in a half-unit dummy at both sides, and grid cells that the
 placer leaves free hold dummy units.  All dummy gates are tied to the body.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .. import tech
 from ..draw import routing
@@ -107,8 +107,6 @@ class MirrorArray:
     canvas: Canvas
     circuit: Circuit
     placement: centroid.Placement
-    gate_area_um2: float = 0.0
-    notes: dict = field(default_factory=dict)
 
 
 def build(spec: MirrorSpec) -> MirrorArray:
@@ -199,8 +197,7 @@ def build(spec: MirrorSpec) -> MirrorArray:
         canvas.rect(tech.NWELL, x0, y0, x1, y1)
 
     canvas.normalize()
-    gate_area = sum(device.units for device in spec.devices) * 2 * w * lm
-    return MirrorArray(spec, name, canvas, circuit, placement, gate_area_um2=gate_area)
+    return MirrorArray(spec, name, canvas, circuit, placement)
 
 
 # ----------------------------------------------------------------------------
