@@ -69,7 +69,7 @@ def main() -> int:
         key = f"{array.name}.area_um2"
         if key not in figures:
             raise SystemExit(f"the report has no figure {key}")
-        area = figures[key]["value"]
+        area = figures[key]
         x0, y0, x1, y1 = array.canvas.bbox()
         units = sum(device.units for device in spec.devices)
         active = units * 2 * spec.w * (spec.l + (spec.cascode_l or 0.0))
