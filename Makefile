@@ -5,7 +5,7 @@
 SHELL       := bash
 .SHELLFLAGS := -euo pipefail -c
 
-PYTHON  ?= python3
+PYTHON  ?= $(shell command -v python3.11 || command -v python3)
 VENV    := .venv
 PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff

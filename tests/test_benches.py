@@ -27,17 +27,21 @@ def test_cells_of_deck_are_committed(deck):
         assert (ROOT / "netlists" / f"{cell}.spice").is_file(), cell
 
 
-@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)
-def test_probed_nodes_exist(deck):
-    text = deck.read_text()
+def missing_nodes(text: str) -> list[str]:
     cells = instances(text)
+    missing = []
     for instance, node in re.findall(r"v\((x\w+)\.(\w+)\)", text):
         netlist = (ROOT / "netlists" / f"{cells[instance]}.spice").read_text()
-        assert re.search(rf"\b{node}\b", netlist), f"{deck.name}: {instance}.{node}"
+        if not re.search(rf"\b{node}\b", netlist):
+            missing.append(f"{instance}.{node}")
+    return missing
 
 
-def test_a_missing_node_is_caught(tmp_path):
+@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)
+def test_probed_nodes_exist(deck):
+    assert missing_nodes(deck.read_text()) == []
+
+
+def test_a_missing_node_is_caught():
     text = (ROOT / "benches" / "mirror_drain.sp").read_text().replace("REF_r1c4_xa", "REF_r9c9_xa")
-    cells = instances(text)
-    netlist = (ROOT / "netlists" / f"{cells['xn']}.spice").read_text()
-    assert not re.search(r"\bREF_r9c9_xa\b", netlist)
+    assert missing_nodes(text) == ["xn.REF_r9c9_xa"] * text.count("REF_r9c9_xa")
