@@ -144,8 +144,8 @@ def build(spec: MirrorSpec) -> MirrorArray:
         _poly_extents(stripe, units)
         draw_stripe(canvas, stripe)
         stripes.append((stripe, units))
-        _row_gates(canvas, stripe, units, cascode, cascode_nets, gate, body)
-        _row_schematic(circuit, kind, w, lm, lc, stripe)
+        _row_gates(canvas, stripe, units, cascode, cascode_nets)
+        _row_schematic(circuit, kind, w, stripe)
 
     x_end = max(stripe.x1 for stripe, _ in stripes)
 
@@ -271,16 +271,15 @@ def _poly_extents(stripe, units):
                 finger.poly_top = bridge_top
 
 
-def _row_gates(canvas, stripe, units, cascode, cascode_nets, gate, body):
+def _row_gates(canvas, stripe, units, cascode, cascode_nets):
     """Poly bars and bridges, gate contacts and their met1 drops."""
     y0, y1 = stripe.y0, stripe.y1
     bar_top = snap(y0 - routing.BAR_GAP)
     bar_bottom = snap(bar_top - routing.BAR_HEIGHT)
     bar_y = snap((bar_top + bar_bottom) / 2)
     units["bar_y"] = bar_y
-    bridge_top = snap(y1 + routing.CONTACT_OFFSET + tech.LICON_SIZE / 2 + tech.LICON_POLY_ENCL_END)
 
-    # mirror gates run down to the bar, cascode and dummy gates up to bridges
+    # cascode bridges, and the bar pieces under each unit
     segments = []
     for kind_name in ("active", "spare"):
         for unit in units[kind_name]:
@@ -341,7 +340,7 @@ def _tie_down(canvas, region, pad):
 # Schematic
 # ----------------------------------------------------------------------------
 
-def _row_schematic(circuit, kind, w, lm, lc, stripe):
+def _row_schematic(circuit, kind, w, stripe):
     items = stripe.items
     ends = (0, len(items) - 1)
     for index, item in enumerate(items):
