@@ -24,8 +24,7 @@ from ..draw.canvas import Canvas
 from ..draw.contacts import via1
 from ..draw.mos import Finger, Region, Stripe, draw_stripe, layout_stripe
 from ..tech import device_kind, snap
-from .mirror_array import _num, junction
-from .netlist import Circuit
+from .netlist import Circuit, junction, size_tag
 
 
 @dataclass(frozen=True)
@@ -62,7 +61,7 @@ class RowSpec:
             groups[self.source(device)] = groups.get(self.source(device), "") + device
         shared = "".join(f"_s{letters.lower()}" for letters in groups.values() if len(letters) > 1)
         return (f"row_{kind.polarity}{vt}_{self.pattern.lower()}_f{self.fingers}"
-                f"_w{_num(self.w)}l{_num(self.l)}{shared}")
+                f"_w{size_tag(self.w)}l{size_tag(self.l)}{shared}")
 
 
 def check_spec(spec: RowSpec) -> None:

@@ -21,7 +21,7 @@ from ..draw.contacts import via1
 from ..draw.mos import Finger, Region, Stripe, draw_stripe, layout_stripe
 from ..tech import device_kind, snap
 from . import centroid
-from .netlist import Circuit
+from .netlist import Circuit, junction, size_tag
 
 
 @dataclass(frozen=True)
@@ -69,15 +69,10 @@ class MirrorSpec:
         # a device on the second or a later cascode gate net is marked b, c, ...
         marks = {net: "" if k == 0 else chr(ord("a") + k) for k, net in enumerate(self.cascode_nets)}
         counts = "x".join(f"{device.units}{marks.get(device.cascode_gate, '')}" for device in self.devices)
-        size = f"w{_num(self.w)}l{_num(self.l)}"
+        size = f"w{size_tag(self.w)}l{size_tag(self.l)}"
         if self.cascode_l is not None:
-            size += f"c{_num(self.cascode_l)}"
+            size += f"c{size_tag(self.cascode_l)}"
         return f"mirror_{polarity}{vt}_{counts}_{size}_r{self.rows}"
-
-
-def _num(value: float) -> str:
-    text = f"{value:g}"
-    return text.replace(".", "p")
 
 
 def check_spec(spec: MirrorSpec) -> None:
@@ -355,11 +350,3 @@ def _row_schematic(circuit, kind, w, stripe):
         circuit.mos(item.instance, kind.name, items[drain].net, item.gate, items[source].net,
                     w, item.l, junction(w, items[source], source in ends),
                     junction(w, items[drain], drain in ends))
-
-
-def junction(w: float, region: Region, whole: bool) -> tuple[float, float]:
-    """Area and perimeter of a finger's share of a source or drain region."""
-    width = region.x1 - region.x0
-    if whole:
-        return (snap(w * width), snap(2 * width + w))
-    return (round(w * width / 2, 6), round(width, 6))

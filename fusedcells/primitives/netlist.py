@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import hdl21 as h
 import sky130_hdl21 as sky
 
-from ..tech import device_kind
+from ..tech import device_kind, snap
 
 PRIMITIVES = {
     "nfet_01v8": sky.primitives.NMOS_1p8V_STD,
@@ -72,3 +72,16 @@ class Circuit:
                                  s=signals[device.s], b=signals[device.b])
             module.add(instance, name=f"m_{device.name}")
         return module
+
+
+def size_tag(value: float) -> str:
+    """A size as it appears in a cell name, 0.5 as 0p5."""
+    return f"{value:g}".replace(".", "p")
+
+
+def junction(w: float, region, whole: bool) -> tuple[float, float]:
+    """Area and perimeter of a finger's share of a source or drain region."""
+    width = region.x1 - region.x0
+    if whole:
+        return (snap(w * width), snap(2 * width + w))
+    return (round(w * width / 2, 6), round(width, 6))
