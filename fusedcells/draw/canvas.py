@@ -78,11 +78,3 @@ class Canvas:
         poly = kdb.Region(self.cell.begin_shapes_rec(self.index(tech.POLY)))
         diff = kdb.Region(self.cell.begin_shapes_rec(self.index(tech.DIFF)))
         return (poly & diff).area() * tech.DBU * tech.DBU
-
-    def area(self) -> float:
-        """Bounding-box area, in um2."""
-        box = self.cell.bbox()
-        return box.width() * box.height() * tech.DBU * tech.DBU
-
-    def write(self, path: str) -> None:
-        self.layout.write(path)

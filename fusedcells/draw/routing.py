@@ -70,6 +70,11 @@ def tap_stripe(canvas: Canvas, polarity: str, x0: float, x1: float, y_center: fl
     return tap_row(canvas, x0, x1, y_center)
 
 
+def tie_up(canvas: Canvas, strip: tuple, pad: tuple) -> None:
+    """met1 from the top of a source or drain strip up to a gate contact pad above it."""
+    canvas.rect(tech.MET1, pad[0], strip[3] - 0.1, pad[2], pad[1] + 0.1)
+
+
 def drop(canvas: Canvas, x: float, y: float) -> None:
     """via1 from a met1 strip or trunk to a met2 bus that cross at (x, y)."""
     via1(canvas, x, y, pads=False)

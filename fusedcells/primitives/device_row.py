@@ -22,7 +22,7 @@ from .. import tech
 from ..draw import routing
 from ..draw.canvas import Canvas
 from ..draw.contacts import via1
-from ..draw.mos import Finger, Region, Stripe, draw_stripe, layout_stripe
+from ..draw.mos import Finger, Region, Stripe, draw_stripe
 from ..tech import device_kind, snap
 from .netlist import Circuit, junction, size_tag
 
@@ -128,7 +128,6 @@ def build(spec: RowSpec) -> DeviceRow:
         stripe = Stripe(kind, w, items, x0=x, y0=0.0)
         for finger in stripe.fingers:
             finger.poly_top = bridge_top
-        layout_stripe(stripe)
         draw_stripe(canvas, stripe, implant=False)
         drawn.append(stripe)
         x = snap(stripe.x1 + tech.DIFF_SPACE)
@@ -149,7 +148,7 @@ def build(spec: RowSpec) -> DeviceRow:
     for dummy, end in ((left_dummy, drawn[0].items[0]), (right_dummy, drawn[-1].items[-1])):
         x0, x1 = min(dummy.x0, end.x0), max(dummy.x1, end.x1)
         pad = routing.top_bridge(canvas, x0, x1, w, end.center)
-        canvas.rect(tech.MET1, pad[0], end.strip[3] - 0.1, pad[2], pad[1] + 0.1)
+        routing.tie_up(canvas, end.strip, pad)
 
     # sources and drains: strips down to the buses below
     sd_nets = []

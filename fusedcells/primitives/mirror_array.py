@@ -292,7 +292,7 @@ def _row_gates(canvas, stripe, units, cascode, cascode_nets):
                         canvas.rect(tech.MET1, pad[0], pad[1], pad[2], y_bus + routing.BUS / 2)
                     via1(canvas, drain.center, y_bus, pads=False)
                 else:
-                    _tie_up(canvas, drain, pad)
+                    routing.tie_up(canvas, drain.strip, pad)
 
     # merge the bar under neighbouring active units
     segments.sort(key=lambda s: s[0])
@@ -320,11 +320,7 @@ def _row_gates(canvas, stripe, units, cascode, cascode_nets):
         x0 = min(end.x0, fingers[0].x0)
         x1 = max(end.x1, fingers[-1].x1)
         pad = routing.top_bridge(canvas, x0, x1, y1, end.center)
-        _tie_up(canvas, end, pad)
-
-
-def _tie_up(canvas, region, pad):
-    canvas.rect(tech.MET1, pad[0], region.strip[3] - 0.1, pad[2], pad[1] + 0.1)
+        routing.tie_up(canvas, end.strip, pad)
 
 
 def _tie_down(canvas, region, pad):
