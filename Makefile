@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # prints how long a stage took
 STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all venv views signoff test unit clean
+.PHONY: all venv views signoff test unit ring-check clean
 
 all: views
 
@@ -46,7 +46,17 @@ signoff: views
 unit: $(PY)
 	@$(STAGE) $(PY) -m pytest -q -p no:cacheprovider tests
 
-test: unit signoff
+# guard-ring rule on every built cell that holds its own rings
+ring-check: views
+	@$(STAGE) cells=$$($(PY) -m fusedcells.build --ringed); \
+	[ -n "$$cells" ] || { echo "ring-check: no ringed cell was built"; exit 1; }; \
+	status=0; \
+	for cell in $$cells; do \
+	  $(PY) -m fusedcells.checks.ring build/gds/$$cell.gds $$cell || status=1; \
+	done; \
+	exit $$status
+
+test: unit ring-check signoff
 
 clean:
 	rm -rf build

@@ -92,9 +92,14 @@ The findings are listed in the following table.
      - The deep-n-well ring holds only the N array and the DN switch pair.
        The shifters get p-tap and n-tap rings with the VDDL PMOS in their
        own n-well. The ring rule is stated per gate.
-     - Not yet (build steps 2 and 5): ring-check cases, the clean block
-       through the ring check, LVS of the body nets, and the shifter yield
-       row on the extracted layout.
+     - In part: the ring rule check and its cases in
+       tests/test_ring_check.py (PMOS in an n-tap ring passes, PMOS in a
+       p-tap ring fails, NMOS in a deep-n-well ring passes, a ring with a
+       gap of one contact pitch fails), ``make ring-check`` on the ringed
+       cells in CI, and LVS of the body nets of a row in each kind of
+       ring, the isolated p-well included. Not yet (build steps 3 and 5):
+       the shifters in their rings, the clean block through the ring check
+       and the shifter yield row on the extracted layout.
    * - DR7
      - A comb that sums instead of averaging reads 40 times the frequency,
        and time stamps without the comb's half-sample term bias both

@@ -72,6 +72,11 @@ kept. At the chosen sizes, ``signoff sim signoff/primitives.toml mirror
 --schematic`` at commit 0d92731 gave a sigma of 0.87% for the worst of both
 arrays, 0.72% for the N array alone and 0.66% for the P array alone.
 
+.. figure:: img/mirror_n_1x5x5x15b_w4l4c0p5_r3.png
+
+   ``mirror_n_1x5x5x15b_w4l4c0p5_r3``, the N array, with its met1 trunks on
+   the left. Rendered by doc/render.py from the built GDS.
+
 1.1 Measured figures
 --------------------
 
@@ -98,17 +103,13 @@ cascode must fit under that voltage, which the pump benches will check.
 1.2 Area budget
 ---------------
 
-The plan's block budget of 8,000 um2 gives the P array with its ring
-1,700 um2 and the N array in its deep-n-well ring 2,300 um2. The drawn P
-array already takes 1,768 um2 without its ring, and the N array 2,153 um2.
-The rings are not drawn yet. An estimate of about 3 um per side for the
-deep-n-well ring and 1.5 um per side for the n-tap ring, taken from the ring
-dimensions of the planning probes, puts the arrays with rings near 2,940 um2
-and 2,080 um2, about 1,000 um2 over their share. The 8,000 um2 budget
-therefore does not close with these units, and the block would come to about
-9,000 um2, still under the area row of 10,000 um2. The gate density is 0.43
-in the N array and 0.52 in the P array, against the plan's 0.45. The area row
-on the block layout is the binding check.
+The first budget of 8,000 um2 did not close with units that meet
+mirror_sigma, and the plan's revised budget of 9,000 um2 gives the P array
+and the UP switch pairs with their ring 1,900 um2 and the N array in its
+deep-n-well ring 2,900 um2 (architecture section 1.7). The drawn arrays take
+1,768 um2 and 2,153 um2 without rings, and section 4 gives them with the
+drawn rings. The gate density is 0.43 in the N array and 0.52 in the P
+array. The area row on the block layout is the binding check.
 
 2. Device rows
 ==============
@@ -118,7 +119,11 @@ pattern gives, one letter per unit. Each unit has an even number of fingers
 that alternate source and drain and begin and end on a source. Neighbouring
 units share a source region where their sources are the same net, and the
 diffusion is broken otherwise. Each end of the row has a dummy finger whose
-gate and far side are tied to the neighbouring source. The fingers on both
+gate and far side are tied to the neighbouring source. A device's drain,
+gate and source nets are D, G and S followed by its letter unless given, and
+a device whose drain and source are given as one net is drawn as a shorted
+device, which the transmission gate uses for its dummies. A body net other
+than B is carried in the cell's name. The fingers on both
 sides of each drain are joined by a poly bridge and contacted above the
 diffusion, gate buses run above the row and source and drain buses below it,
 and a tap stripe below the buses ties the body. Every port is a labelled met2
@@ -160,13 +165,242 @@ The signed-off rows are given in the following table.
      - 1 / 0.35
      - A and B share S
 
-3. Sign-off
+3. Switch pairs and transmission gates
+======================================
+
+A switch pair is two devices of one kind on a common source S, which steer
+the source's current to drain DA or drain DB. It is drawn as a device row
+with the shared source, as ABBA when each switch has a multiple of four
+fingers and as AB otherwise, so that both switches of an ABBA pair see the
+same surroundings. Each end of the row has a shorted dummy finger. The ports
+are DA, GA, S, DB, GB and the body B.
+
+A transmission gate joins A and Z through an nfet_01v8_lvt gated by EN and a
+pfet_01v8_lvt gated by ENB. Each of the two devices has a half-size dummy on
+the A side and another on the Z side, whose source and drain both sit on
+that node and whose gate takes the opposite enable. When the gate turns off,
+each device pushes about half of its channel charge into each node, and the
+dummies, which turn on at the same edge, take up that charge. The nfet row
+and the pfet row are drawn side by side with the same finger width, so their
+buses line up and are joined across the gap. The ports are A, Z, EN, ENB,
+VDD (the pfet n-well) and VSS (the nfet body).
+
+The signed-off sizes are given in the following table. The switch pairs are
+drawn at the sizes of the pump's normal and speed-up legs (architecture
+section 1.4), and the transmission gates at two sizes for the fast-lock
+resistor switch and the gate switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Finger W/L (um)
+     - Fingers
+     - Pattern
+   * - ``switch_plvt_f4_w4l0p35``
+     - pfet_01v8_lvt
+     - 4 / 0.35
+     - 4 per switch
+     - ABBA
+   * - ``switch_plvt_f12_w4l0p35``
+     - pfet_01v8_lvt
+     - 4 / 0.35
+     - 12 per switch
+     - ABBA
+   * - ``switch_nlvt_f4_w2l0p15``
+     - nfet_01v8_lvt
+     - 2 / 0.15
+     - 4 per switch
+     - ABBA
+   * - ``switch_nlvt_f12_w2l0p15``
+     - nfet_01v8_lvt
+     - 2 / 0.15
+     - 12 per switch
+     - ABBA
+   * - ``tgatelvt_n4p8_w2_ln0p15lp0p35``
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 2 / 0.15, 2 / 0.35
+     - 4 n, 8 p, dummies 2 + 2 n and 4 + 4 p
+     - XMMY, XXMMMMYY
+   * - ``tgatelvt_n8p16_w2_ln0p15lp0p35``
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 2 / 0.15, 2 / 0.35
+     - 8 n, 16 p, dummies 4 + 4 n and 8 + 8 p
+     - XXMMMMYY, XXXXMMMMMMMMYYYY
+
+.. figure:: img/tgatelvt_n4p8_w2_ln0p15lp0p35.png
+
+   ``tgatelvt_n4p8_w2_ln0p15lp0p35``, nfet row on the left and pfet row in
+   its n-well on the right. Rendered by doc/render.py from the built GDS.
+
+3.1 Switch bench
+----------------
+
+The switch bench (benches/switch.sp) drives switch A of each pair, and each
+transmission gate, with its gate at the on rail, and switch B off with DB at
+the same voltage. The on-resistance is a 10 mV step centred on 0.5 V, 0.9 V
+and 1.3 V over the current that it drives. The injected charge is the charge
+that flows into DA (Z of a gate) while the switch turns off in 100 ps with
+every terminal held at 0.9 V, and it is positive into the node. The gate
+ramps are behavioural sources, because after a PWL breakpoint ngspice takes
+a backward-Euler step and the integrated charge then moves with the time
+step.
+
+A single-polarity switch has a useful on-resistance only over part of the
+range: the nfet pairs at 0.5 V and 0.9 V and the pfet pairs at 0.9 V and
+1.3 V. In the pump a steering switch carries the current of its leg rather
+than a small signal, so its drop is taken from the pump benches. The
+transmission gates stay under about 1 kohm over the whole range at every
+corner.
+
+In ``signoff sim signoff/primitives.toml switch --schematic`` at commit
+COMMIT the compensation dummies cancel the transmission gates' charge to
+within 0.001 fC at every corner. After extraction the gates inject -0.96 fC
+to -1.15 fC (tg8) and -1.52 fC to -1.83 fC (tg16), so the drawn wiring
+breaks part of the cancellation. That is within the 3.5 fC exit share of the
+fast-lock transmission gate (architecture section 1.3), whose cell is sized
+and measured with the slowed FL edges in the block.
+
+The bench's charge figure is compared with half the channel charge,
+W L Cox (Vgs - Vth) / 2, on one nfet_01v8_lvt of 8/4 um with its body on its
+source (Cox from the model's oxide thickness, Vth from the operating point).
+The bench reads 1.20 times the hand figure, which passes the test's 30%
+bound. The same device with its body at ground reads 1.37 times the hand
+figure, because its overdrive is only 0.31 V and the model's charge
+threshold lies below its Vth. That case fails the bound and is listed in
+tests/misses.md.
+
+.. include:: switch_tables.rst
+
+4. Guard rings
+==============
+
+A tap ring is a closed tap annulus around a given hole, 0.41 um wide by
+default, with licons along its centre line at a pitch of 0.34 um or more, a
+closed li1 ring over them, mcons at 0.36 um or more and a closed met1 ring
+0.32 um wide that carries the ring's net. The corners carry no licon,
+because li1 over a corner licon would enclose it on its two outer sides
+only. The p-tap ring (ptap_ring) has psdm over its tap. The n-tap ring
+(ntap_ring) has nsdm, and its n-well fills the whole outline with 0.18 um
+beyond the tap, so that PMOS placed in the hole share the well and the ring
+ties it.
+
+The deep-n-well ring (dnw_ring) isolates a p-well. From the inside out it is
+a p-tap ring on the p-well's own net, a gap of 0.57 um, and an n-well ring
+1.43 um wide with an n-tap ring in its middle on the ring's net. The deep
+n-well lies under the whole ring, with the n-well ring 0.40 um beyond its
+edge and the n-well hole 1.03 um inside it. These are the dimensions of the
+planning probe that passed both DRC decks (architecture section 3). Every
+n-well over the deep n-well joins the ring's net, so nothing that needs an
+n-well on another net may be placed in the hole.
+
+The ring generators take the hole's size, the ring width and the contact
+pitch, and a ring placed around a cell leaves 0.51 um between the cell's
+bounding box and the hole, so that the ring's implant keeps the 0.38 um
+implant spacing to the cell's own tap implant. Each ring cell's name carries
+the hole size, and the ring width and pitch where they differ from the
+defaults. The ports are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Ports
+     - Default nets
+   * - ptap_ring
+     - ring net
+     - VSS
+   * - ntap_ring
+     - ring net
+     - VDD
+   * - dnw_ring
+     - ring net (n-well and deep n-well), isolated p-well net
+     - VDD, PW
+
+A ring alone holds no device, so it can't pass LVS on its own. Each kind is
+therefore signed off around a device row whose body is the ring's net, as
+given in the following table. The row stays a placed cell inside the ring's
+cell, and its pins are labelled again in the ring's cell. The deep-n-well
+case names the isolated p-well PW in the schematic as the body of its
+devices and a port, and VDD as the port of the n-well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Row inside
+     - Ring
+     - Ports
+   * - ``row_n_abba_f2_w2l0p5_sab_bvss_ptap``
+     - nfet_01v8, ABBA, 2 / 0.5
+     - ptap_ring, VSS
+     - DA GA S DB GB VSS
+   * - ``row_p_abab_f2_w2l0p5_bvdd_ntap``
+     - pfet_01v8, ABAB, 2 / 0.5
+     - ntap_ring, VDD
+     - DA GA SA DB GB SB VDD
+   * - ``row_nlvt_ab_f4_w1l0p15_bpw_dnw``
+     - nfet_01v8_lvt, AB, 1 / 0.15
+     - dnw_ring, VDD and PW
+     - DA GA SA DB GB SB PW VDD
+
+.. figure:: img/row_nlvt_ab_f4_w1l0p15_bpw_dnw.png
+
+   ``row_nlvt_ab_f4_w1l0p15_bpw_dnw``: the row in its p-tap ring on PW,
+   inside the n-well ring on VDD over the deep n-well. Rendered by
+   doc/render.py from the built GDS.
+
+A ring adds 1.05 um per side (ptap), 1.10 um per side (ntap) or 2.92 um per
+side (dnw) to the cell it surrounds.
+
+.. include:: ring_tables.rst
+
+The plan's share for the P array also holds the UP switch pairs, so both
+arrays are over their shares as drawn. The 0.51 um clearance is set by the
+implant spacing at edges where the cell's outermost layer is a tap implant.
+The P array's top, bottom and right edges are n-well, which the n-tap ring's
+well joins, so a ring drawn closer on those sides is where the block layout
+can take back area.
+
+4.1 Ring rule check
+-------------------
+
+The ring rule check reads a GDS and the names of its analog sub-blocks and
+finds every placement of each named cell, the top cell included. Every MOS
+gate (poly over diffusion) of a placement must lie inside the hole of a
+closed tap ring of its own kind, drawn anywhere in the top cell: an NMOS
+gate inside a p-tap ring, a PMOS gate (one inside n-well) inside an n-tap
+ring. The inner ring of a deep-n-well ring is a p-tap ring, so it counts for
+NMOS. A ring is closed when its tap shapes merge into one polygon with a
+hole, and a gate that touches its ring fails. The check prints one line for
+each gate that breaks the rule, with the placement and the gate's box, one
+line for each failing placement with its count, and a last line with the
+verdict. It exits 0 when every gate passes, 1 when a gate breaks the rule
+and 2 when it can't run (a missing or unreadable GDS, a named cell that is
+not in it, a named cell with no gate, or no cell named).
+
+.. code-block:: text
+
+   python -m fusedcells.checks.ring build/gds/CELL.gds CELL [CELL ...]
+   make ring-check
+
+``make ring-check`` runs the check on every built cell that holds its own
+rings, which are the three ringed rows for now, and CI runs it before
+sign-off. The bare primitives (arrays, rows, switch pairs and transmission
+gates) have no ring of their own and fail the check alone; they are checked
+inside the sub-block that rings them. The cases in tests/test_ring_check.py
+draw their layouts at test time from tests/cases.
+
+5. Sign-off
 ===========
 
 ``signoff/primitives.toml`` holds the two pump arrays, a plain two-device
-mirror without cascodes and the four device rows. Each cell passes DRC in
+mirror without cascodes, the four device rows, the four switch pairs, the
+two transmission gates and the three rows in rings. Each cell passes DRC in
 both decks, LVS, extraction with wire resistance and the LEF check, and the
 committed netlists and LEF are held equal to the rebuilt ones. The rows
-mirror_ratio and mirror_sigma are measured on the extracted arrays. Antenna
+mirror_ratio and mirror_sigma are measured on the extracted arrays, and the
+switch rows on the extracted switch pairs and transmission gates. Antenna
 rules are not run by ``signoff`` for these cells, and density rules run only
 on finished tiles.

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import cells, views
-from .primitives import device_row, mirror_array
+from .primitives import device_row, mirror_array, rings, switch_pair
 
 
 def built_cells():
@@ -18,13 +18,36 @@ def built_cells():
     for spec in cells.ROWS:
         row = device_row.build(spec)
         yield row.name, row.canvas, row.circuit
+    for spec in cells.SWITCHES:
+        pair = switch_pair.build(spec)
+        yield pair.name, pair.canvas, pair.circuit
+    for spec in cells.GATES:
+        gate = switch_pair.build_gate(spec)
+        yield gate.name, gate.canvas, gate.circuit
+    for spec, kind in cells.RINGED:
+        ringed = ringed_row(spec, kind)
+        yield ringed.name, ringed.canvas, ringed.circuit
+
+
+def ringed_row(spec, kind: str) -> rings.Ringed:
+    row = device_row.build(spec)
+    return rings.around(row.name, row.canvas, row.circuit, kind)
+
+
+def ringed_cells() -> list[str]:
+    """Cells that hold their own guard rings, for the ring rule check."""
+    return [ringed_row(spec, kind).name for spec, kind in cells.RINGED]
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m fusedcells.build")
     parser.add_argument("--out", default="build", help="folder for gds/, netlists/ and lef/")
     parser.add_argument("--list", action="store_true", help="print the cell names and stop")
+    parser.add_argument("--ringed", action="store_true", help="print the cells that hold guard rings and stop")
     args = parser.parse_args(argv)
+    if args.ringed:
+        print("\n".join(ringed_cells()))
+        return 0
     out = Path(args.out)
     if not args.list:
         for view in ("gds", "netlists", "lef"):

@@ -4,6 +4,7 @@
 
 from .primitives.device_row import RowSpec
 from .primitives.mirror_array import MirrorDevice, MirrorSpec
+from .primitives.switch_pair import GateSpec, SwitchSpec
 
 # pump mirror arrays
 N_ARRAY = MirrorSpec(
@@ -32,4 +33,26 @@ ROWS = [
     RowSpec(kind="pfet_01v8", w=2.0, l=0.5, pattern="ABAB", fingers=2),
     RowSpec(kind="nfet_01v8_lvt", w=1.0, l=0.15, pattern="AB", fingers=4),
     RowSpec(kind="pfet_01v8_lvt", w=1.0, l=0.35, pattern="ABCCBA", fingers=2, sources=(("A", "S"), ("B", "S"))),
+]
+
+# steering switch pairs, at the normal-leg and speed-up sizes
+SWITCHES = [
+    SwitchSpec(kind="pfet_01v8_lvt", w=4.0, l=0.35, fingers=4),
+    SwitchSpec(kind="pfet_01v8_lvt", w=4.0, l=0.35, fingers=12),
+    SwitchSpec(kind="nfet_01v8_lvt", w=2.0, l=0.15, fingers=4),
+    SwitchSpec(kind="nfet_01v8_lvt", w=2.0, l=0.15, fingers=12),
+]
+
+# charge-compensated transmission gates
+GATES = [
+    GateSpec(w=2.0, fingers_n=4, fingers_p=8),
+    GateSpec(w=2.0, fingers_n=8, fingers_p=16),
+]
+
+# rows in each kind of guard ring, with the ring's nets as their bodies
+RINGED = [
+    (RowSpec(kind="nfet_01v8", w=2.0, l=0.5, pattern="ABBA", fingers=2, sources=(("A", "S"), ("B", "S")),
+             body="VSS"), "ptap"),
+    (RowSpec(kind="pfet_01v8", w=2.0, l=0.5, pattern="ABAB", fingers=2, body="VDD"), "ntap"),
+    (RowSpec(kind="nfet_01v8_lvt", w=1.0, l=0.15, pattern="AB", fingers=4, body="PW"), "dnw"),
 ]

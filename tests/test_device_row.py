@@ -84,3 +84,33 @@ def test_bad_spec_refused(change, message):
 def test_unknown_kind_refused():
     with pytest.raises(ValueError, match="unknown device kind 'nokit_fet'"):
         device_row.build(replace(SPEC, kind="nokit_fet"))
+
+
+# net overrides
+
+def test_drain_and_gate_overrides_make_a_shorted_device():
+    spec = RowSpec(kind="nfet_01v8_lvt", w=1.0, l=0.15, pattern="XMMY", fingers=2,
+                   sources=(("M", "A"), ("X", "A"), ("Y", "Z")), drains=(("M", "Z"), ("X", "A"), ("Y", "Z")),
+                   gates=(("M", "EN"), ("X", "ENB"), ("Y", "ENB")), name="row_override_case")
+    row = device_row.build(spec)
+    assert row.name == "row_override_case"
+    assert row.circuit.ports == ["Z", "EN", "A", "ENB", "B"]
+    for device in row.circuit.devices:
+        if device.name.startswith("X"):
+            assert (device.d, device.g, device.s) == ("A", "ENB", "A")
+        elif device.name.startswith("M"):
+            assert (device.d, device.g, device.s) == ("Z", "EN", "A")
+    assert sorted(net for net, shapes in row.canvas.pins.items() for metal, _ in shapes if metal == "met2") \
+        == ["A", "EN", "ENB", "Z"]
+
+
+@pytest.mark.parametrize("change", [dict(drains=(("C", "DC"),)), dict(gates=(("C", "GC"),)),
+                                    dict(gates=(("A", "B"),)), dict(gates=(("A", "DA"),)),
+                                    dict(gates=(("B", "S"),))])
+def test_overrides_of_unknown_devices_or_the_body_are_refused(change):
+    with pytest.raises(ValueError):
+        device_row.build(replace(SPEC, **change))
+
+
+def test_a_body_other_than_b_is_named():
+    assert device_row.build(replace(SPEC, body="VSS")).name == SPEC.cell_name() + "_bvss"

@@ -5,6 +5,9 @@
 
 Each letter of the pattern is one unit of one device, drawn as `fingers`
 gate fingers that alternate source and drain and begin and end on a source.
+A device's drain, gate and source nets default to D<letter>, G<letter> and
+S<letter>.  A device given one net for its drain and source is drawn as a
+shorted device, such as a charge-compensation dummy.
 Neighbouring units share their source region where the two sources are the
 same net, and otherwise the diffusion is broken between them.  Each end of
 the row gets a dummy finger whose gate and far side are tied to the
@@ -36,6 +39,9 @@ class RowSpec:
     fingers: int = 2
     sources: tuple = ()          # (device, net) pairs; default net S<device>
     body: str = "B"
+    drains: tuple = ()           # (device, net) pairs; default net D<device>
+    gates: tuple = ()            # (device, net) pairs; default net G<device>
+    name: str = ""               # given by a primitive built on the row
 
     @property
     def devices(self) -> list[str]:
@@ -44,24 +50,33 @@ class RowSpec:
     def source(self, device: str) -> str:
         return dict(self.sources).get(device, f"S{device}")
 
+    def drain(self, device: str) -> str:
+        return dict(self.drains).get(device, f"D{device}")
+
+    def gate(self, device: str) -> str:
+        return dict(self.gates).get(device, f"G{device}")
+
     @property
     def ports(self) -> list[str]:
         ports = []
         for device in self.devices:
-            for net in (f"D{device}", f"G{device}", self.source(device)):
+            for net in (self.drain(device), self.gate(device), self.source(device)):
                 if net not in ports:
                     ports.append(net)
         return ports + [self.body]
 
     def cell_name(self) -> str:
+        if self.name:
+            return self.name
         kind = device_kind(self.kind)
         vt = "lvt" if self.kind.endswith("_lvt") else ""
         groups: dict[str, str] = {}
         for device in self.devices:
             groups[self.source(device)] = groups.get(self.source(device), "") + device
         shared = "".join(f"_s{letters.lower()}" for letters in groups.values() if len(letters) > 1)
+        body = f"_b{self.body.lower()}" if self.body != "B" else ""
         return (f"row_{kind.polarity}{vt}_{self.pattern.lower()}_f{self.fingers}"
-                f"_w{size_tag(self.w)}l{size_tag(self.l)}{shared}")
+                f"_w{size_tag(self.w)}l{size_tag(self.l)}{shared}{body}")
 
 
 def check_spec(spec: RowSpec) -> None:
@@ -74,9 +89,17 @@ def check_spec(spec: RowSpec) -> None:
         raise ValueError(f"fingers per unit must be an even number of 2 or more, not {spec.fingers!r}")
     if spec.w < kind.min_w or spec.l < kind.min_l:
         raise ValueError(f"{spec.w}/{spec.l} is below the smallest {kind.name}")
-    unknown = {device for device, _ in spec.sources} - set(spec.devices)
-    if unknown:
-        raise ValueError(f"sources name devices not in the pattern: {sorted(unknown)}")
+    for what, pairs in (("sources", spec.sources), ("drains", spec.drains), ("gates", spec.gates)):
+        unknown = {device for device, _ in pairs} - set(spec.devices)
+        if unknown:
+            raise ValueError(f"{what} name devices not in the pattern: {sorted(unknown)}")
+    gates = {spec.gate(device) for device in spec.devices}
+    channel = {spec.drain(device) for device in spec.devices} | {spec.source(device) for device in spec.devices}
+    if spec.body in gates:
+        raise ValueError(f"the body net {spec.body} is also a gate net")
+    # gate and channel nets get buses of their own, which the row does not join
+    if gates & channel:
+        raise ValueError(f"nets {sorted(gates & channel)} are both gate and source or drain nets")
 
 
 @dataclass
@@ -108,8 +131,8 @@ def build(spec: RowSpec) -> DeviceRow:
         if not items:
             items.append(Region(source))
         for k in range(spec.fingers):
-            net = f"D{device}" if k % 2 == 0 else source
-            finger = Finger(f"{device}_u{index}_f{k}", f"G{device}", l)
+            net = spec.drain(device) if k % 2 == 0 else source
+            finger = Finger(f"{device}_u{index}_f{k}", spec.gate(device), l)
             items += [finger, Region(net)]
             if k % 2 == 1:
                 bridges.append((items[-4], items[-3], finger))
@@ -137,7 +160,7 @@ def build(spec: RowSpec) -> DeviceRow:
     canvas.rect(implant, -encl, -encl, x_end + encl, w + encl)
 
     # gates: bridges over drains, contacts up to the gate buses
-    gate_nets = [f"G{device}" for device in spec.devices]
+    gate_nets = sorted({spec.gate(device) for device in spec.devices})
     gate_y = {net: snap(w + routing.CONTACT_OFFSET + k * routing.BUS_PITCH) for k, net in enumerate(gate_nets)}
     for left, drain, right in bridges:
         pad = routing.top_bridge(canvas, left.x0, right.x1, w, drain.center)
@@ -153,7 +176,7 @@ def build(spec: RowSpec) -> DeviceRow:
     # sources and drains: strips down to the buses below
     sd_nets = []
     for device in spec.devices:
-        for net in (f"D{device}", spec.source(device)):
+        for net in (spec.drain(device), spec.source(device)):
             if net not in sd_nets:
                 sd_nets.append(net)
     sd_y = {net: snap(-0.55 - k * routing.BUS_PITCH) for k, net in enumerate(sd_nets)}
@@ -181,17 +204,16 @@ def build(spec: RowSpec) -> DeviceRow:
         canvas.rect(tech.NWELL, -0.3, tap_y - routing.TAP_HEIGHT / 2 - 0.3, x_end + 0.3, w + 0.3)
 
     # schematic, one instance per finger
-    drains = {f"D{device}" for device in spec.devices}
     for stripe in drawn:
         items = stripe.items
         ends = (0, len(items) - 1)
         for index, item in enumerate(items):
             if not isinstance(item, Finger):
                 continue
-            left, right = items[index - 1], items[index + 1]
+            right = items[index + 1]
             if item in (left_dummy, right_dummy):
                 source, drain = (index - 1, index + 1)
-            elif right.net in drains:
+            elif right.net == spec.drain(item.instance.split("_")[0]):
                 source, drain = index - 1, index + 1
             else:
                 source, drain = index + 1, index - 1

@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------------
+# ring_nmos.py : NMOS in deep-n-well, p-tap and n-tap rings
+# ----------------------------------------------------------------------------
+
+from fusedcells.draw.canvas import Canvas
+from ring_shapes import HOLE, deep_nwell_ring, mos, tap_ring, write
+
+
+def nmos_in_deep_nwell(path):
+    dut = Canvas("dut")
+    mos(dut, "n", 0.0, 0.0)
+    deep_nwell_ring(dut, HOLE)
+    return write(dut, path)
+
+
+def nmos_in_ptap(path):
+    dut = Canvas("dut")
+    mos(dut, "n", 0.0, 0.0)
+    tap_ring(dut, "p", HOLE)
+    return write(dut, path)
+
+
+def nmos_in_ntap(path):
+    # the n-well is only under the ring, so the device stays an NMOS
+    dut = Canvas("dut")
+    mos(dut, "n", 0.0, 0.0)
+    tap_ring(dut, "n", HOLE, well="annulus")
+    return write(dut, path)

@@ -1,0 +1,207 @@
+# ----------------------------------------------------------------------------
+# test_switch_bench.py : arithmetic of the switch bench on stand-in cells
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "switch.sp"
+STUB = ROOT / "tests" / "cases" / "switch_stub.sp"
+
+PAIRS   = ["p16", "p48", "n8", "n24"]
+GATES   = ["tg8", "tg16"]
+LEVELS  = {"0v5": 0.5, "0v9": 0.9, "1v3": 1.3}
+FIGURES = [f"ron_{tag}_{level}_ohm" for tag in PAIRS + GATES for level in LEVELS] + \
+          [f"q_{tag}_fc" for tag in PAIRS + GATES]
+
+STUBS = {"p16": "stub_ppair", "p48": "stub_ppair", "n8": "stub_npair",
+         "n24": "stub_npair", "tg8": "stub_gate", "tg16": "stub_gate"}
+BASE = {"vdd": 1.8, "rstub": 1000.0, "rslope": 0.0, "cstub": "1f", "cen": "1f", "cenb": "1f",
+        "wfet": 8, "lfet": 4}
+
+EPSILON_0 = 8.8541878128e-12
+
+
+def figures_of(output: str, wanted=FIGURES) -> dict:
+    """Figures printed as 'name = number'; every wanted one, once, finite."""
+    found = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if match:
+            found.setdefault(match.group(1), []).append(match.group(2))
+    figures = {}
+    for name in wanted:
+        values = found.get(name, [])
+        if len(values) != 1:
+            raise RuntimeError(f"bench failed: {name} printed {len(values)} times")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise RuntimeError(f"bench failed: {name} = {values[0]} is not a number") from None
+        if not math.isfinite(value):
+            raise RuntimeError(f"bench failed: {name} = {values[0]} is not finite")
+        figures[name] = value
+    return figures
+
+
+def kit_library() -> Path:
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        pytest.fail(f"{library} is missing")
+    return library
+
+
+def run_bench(tmp_path, cells=STUBS, kit=False, extra="", wanted=FIGURES, **given) -> dict:
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    text = DECK.read_text()
+    for tag, cell in cells.items():
+        text, count = re.subn(rf"^(x{tag}\s.*\s)\S+$", rf"\g<1>{cell}", text, flags=re.M)
+        assert count == 1, tag
+    params = " ".join(f"{name}={value}" for name, value in {**BASE, **given}.items())
+    library = f".lib {kit_library()} tt\n" if kit else ""
+    text = text.replace(".control", f".param {params}\n.include {STUB}\n{library}.control", 1)
+    text = text.replace(".endc", f"{extra}.endc", 1)
+    deck = tmp_path / "switch.sp"
+    deck.write_text(text)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset rndseed=1\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=120)
+    if done.returncode:
+        raise RuntimeError(f"bench failed: {done.stdout[-400:]} {done.stderr[-400:]}")
+    return figures_of(done.stdout, wanted)
+
+
+# on-resistance
+
+def test_a_known_resistance_reads_back(tmp_path):
+    figures = run_bench(tmp_path)
+    for tag in PAIRS + GATES:
+        for level in LEVELS:
+            assert figures[f"ron_{tag}_{level}_ohm"] == pytest.approx(1000, rel=1e-6), (tag, level)
+
+
+def test_each_level_reads_its_own_resistance(tmp_path):
+    figures = run_bench(tmp_path, rslope=1000.0)
+    for tag in PAIRS + GATES:
+        for level, volts in LEVELS.items():
+            assert figures[f"ron_{tag}_{level}_ohm"] == pytest.approx(1000 + 1000 * volts, rel=1e-6), (tag, level)
+
+
+def test_just_past_a_round_resistance(tmp_path):
+    figures = run_bench(tmp_path, rstub=1001.0)
+    assert figures["ron_n8_0v9_ohm"] == pytest.approx(1001, abs=0.01)
+    assert figures["ron_tg16_1v3_ohm"] == pytest.approx(1001, abs=0.01)
+
+
+# injected charge, both senses
+
+def test_a_falling_gate_draws_charge_out_of_the_node(tmp_path):
+    figures = run_bench(tmp_path, cstub="1f")
+    assert figures["q_n8_fc"] == pytest.approx(-1.8, abs=1e-4)
+    assert figures["q_n24_fc"] == pytest.approx(-1.8, abs=1e-4)
+
+
+def test_a_rising_gate_pushes_charge_into_the_node(tmp_path):
+    figures = run_bench(tmp_path, cstub="1f")
+    assert figures["q_p16_fc"] == pytest.approx(1.8, abs=1e-4)
+    assert figures["q_p48_fc"] == pytest.approx(1.8, abs=1e-4)
+
+
+@pytest.mark.parametrize("cen, cenb, charge", [
+    ("2f", "1f", -1.8),
+    ("1f", "2f", 1.8),
+    ("1f", "1f", 0.0),
+])
+def test_a_gate_nets_its_two_couplings(tmp_path, cen, cenb, charge):
+    figures = run_bench(tmp_path, cen=cen, cenb=cenb)
+    assert figures["q_tg8_fc"] == pytest.approx(charge, abs=1e-4)
+    assert figures["q_tg16_fc"] == pytest.approx(charge, abs=1e-4)
+
+
+def test_just_past_a_round_charge(tmp_path):
+    figures = run_bench(tmp_path, cstub="1.01f")
+    assert figures["q_n8_fc"] == pytest.approx(-1.818, abs=1e-4)
+
+
+# channel charge of a real nfet against W L Cox (Vgs - Vth) / 2
+
+def oxide_capacitance() -> float:
+    """epsrox * epsilon_0 / toxe of the nfet_01v8_lvt model, the same in each of its bins, in F/m2."""
+    models = kit_library().parent / "continuous" / "models_fet.spice"
+    values = set()
+    for block in re.split(r"(?im)^\.model ", models.read_text())[1:]:
+        if block.lower().startswith("nlowvt_model."):
+            toxe = float(re.search(r"(?i)\btoxe\s*=\s*(\S+)", block).group(1))
+            epsrox = float(re.search(r"(?i)\bepsrox\s*=\s*(\S+)", block).group(1))
+            values.add(epsrox * EPSILON_0 / toxe)
+    assert len(values) == 1, values
+    return values.pop()
+
+
+def operating_point(tag: str) -> str:
+    """Control lines that print Vgs and Vth of the nfet in slot TAG."""
+    device = f"@m.x{tag}.xm.msky130_fd_pr__nfet_01v8_lvt"
+    return (f'let vgs_{tag} = {device}[vgs]\necho "vgs_{tag} = $&vgs_{tag}"\n'
+            f'let vth_{tag} = {device}[vth]\necho "vth_{tag} = $&vth_{tag}"\n')
+
+
+@pytest.fixture(scope="module")
+def real_nfets(tmp_path_factory):
+    """n8 holds an nfet with its body at ground, n24 one with its body on S."""
+    cells = {**STUBS, "n8": "stub_nfet", "n24": "stub_nfet_tied"}
+    extra = "op\n" + operating_point("n8") + operating_point("n24")
+    wanted = FIGURES + ["vgs_n8", "vth_n8", "vgs_n24", "vth_n24"]
+    return run_bench(tmp_path_factory.mktemp("kit"), cells, kit=True, extra=extra, wanted=wanted)
+
+
+def hand_charge(figures, tag) -> float:
+    """Half the channel charge, in fC, with the sign of electrons."""
+    cox = oxide_capacitance()
+    overdrive = figures[f"vgs_{tag}"] - figures[f"vth_{tag}"]
+    assert overdrive > 0.2, overdrive
+    return -1e15 * BASE["wfet"] * 1e-6 * BASE["lfet"] * 1e-6 * cox * overdrive / 2
+
+
+@pytest.mark.xfail(strict=True, reason="reads 1.37 times the hand figure: with Vsb = 0.9 V the overdrive is "
+                   "0.31 V, and the model's charge threshold lies below its Vth (voffcv = -0.17 V)")
+def test_channel_charge_with_the_body_at_ground(real_nfets):
+    assert real_nfets["q_n8_fc"] / hand_charge(real_nfets, "n8") == pytest.approx(1, abs=0.3)
+
+
+def test_channel_charge_with_the_body_on_the_source(real_nfets):
+    assert real_nfets["q_n24_fc"] / hand_charge(real_nfets, "n24") == pytest.approx(1, abs=0.3)
+
+
+# missing or garbled input
+
+def test_a_missing_cell_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="bench failed"):
+        run_bench(tmp_path, {**STUBS, "n8": "nokit_switch"})
+
+
+def test_output_without_figures_fails():
+    with pytest.raises(RuntimeError, match="printed 0 times"):
+        figures_of("Note: Simulation executed from .control section\n")
+
+
+def test_output_missing_one_figure_fails():
+    output = "\n".join(f"{name} = 1" for name in FIGURES[1:])
+    with pytest.raises(RuntimeError, match=FIGURES[0]):
+        figures_of(output)
+
+
+@pytest.mark.parametrize("value", ["nan", "1e400", "-"])
+def test_a_garbled_figure_fails(value):
+    output = "\n".join(f"{name} = {value if name == 'q_n8_fc' else 1}" for name in FIGURES)
+    with pytest.raises(RuntimeError, match="q_n8_fc"):
+        figures_of(output)
