@@ -247,31 +247,33 @@ ramps are behavioural sources, because after a PWL breakpoint ngspice takes
 a backward-Euler step and the integrated charge then moves with the time
 step.
 
-A single-polarity switch has a useful on-resistance only over part of the
-range: the nfet pairs at 0.5 V and 0.9 V and the pfet pairs at 0.9 V and
-1.3 V. In the pump a steering switch carries the current of its leg rather
-than a small signal, so its drop is taken from the pump benches. The
-transmission gates stay under about 1 kohm over the whole range at every
-corner.
+.. include:: switch_tables.rst
+
+A single-polarity switch has a low on-resistance only over part of the
+range. The nfet pairs are low at 0.5 V, and at 0.9 V except at ss, where the
+8 um pair reads 5.5 kohm. The pfet pairs are low at 0.9 V and 1.3 V. In the
+pump a steering switch carries the current of its leg rather than a small
+signal, so its drop is taken from the pump benches. The transmission gates
+stay under about 1 kohm over the whole range at every corner.
 
 In ``signoff sim signoff/primitives.toml switch --schematic`` at commit
-COMMIT the compensation dummies cancel the transmission gates' charge to
-within 0.001 fC at every corner. After extraction the gates inject -0.96 fC
-to -1.15 fC (tg8) and -1.52 fC to -1.83 fC (tg16), so the drawn wiring
-breaks part of the cancellation. That is within the 3.5 fC exit share of the
-fast-lock transmission gate (architecture section 1.3), whose cell is sized
-and measured with the slowed FL edges in the block.
+c4000bc the compensation dummies cancel the transmission gates' charge to
+within 0.001 fC at every corner. After extraction, in the run of the table
+above, the gates inject -0.96 fC to -1.15 fC (tg8) and -1.52 fC to -1.83 fC
+(tg16), so the drawn wiring breaks part of the cancellation. That is within
+the 3.5 fC exit share of the fast-lock transmission gate (architecture
+section 1.3), whose cell is sized and measured with the slowed FL edges in
+the block.
 
-The bench's charge figure is compared with half the channel charge,
-W L Cox (Vgs - Vth) / 2, on one nfet_01v8_lvt of 8/4 um with its body on its
-source (Cox from the model's oxide thickness, Vth from the operating point).
-The bench reads 1.20 times the hand figure, which passes the test's 30%
-bound. The same device with its body at ground reads 1.37 times the hand
-figure, because its overdrive is only 0.31 V and the model's charge
-threshold lies below its Vth. That case fails the bound and is listed in
-tests/misses.md.
+The bench's charge figure is compared with half the channel charge, W L Cox
+(Vgs - Vth) / 2, on one nfet_01v8_lvt of 8/4 um with its body on its source
+(Cox from the model's oxide thickness, Vth from the operating point). In
+tests/test_switch_bench.py the bench reads 1.20 times the hand figure, which
+passes the test's 30% bound. The same device with its body at ground reads
+1.37 times the hand figure, because its overdrive is only 0.31 V and the
+model's charge threshold lies below its Vth. That case fails the bound and
+is listed in tests/misses.md.
 
-.. include:: switch_tables.rst
 
 4. Guard rings
 ==============
