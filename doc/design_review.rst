@@ -35,9 +35,14 @@ The findings are listed in the following table.
      - The bench PFD reset delay is 1.5 ns, which is also a requirement on
        the later PFD. Both gate polarities come from one regenerated node
        through an inverter chain. The shifter bench prints min_pulse_ns.
-     - Not yet (build step 3): min_pulse_ns at ss, -40 C and 100 C on the
-       extracted block, a reset-width pulse case at every corner, and a
-       pump sweep of charge per cycle against UP/DN skew.
+     - In part: the level shifter takes both outputs from one latch node
+       (tests/test_level_shifter.py), and the shifter bench prints
+       min_pulse_ns and reset_pulse_ok on the extracted shifter cell. The
+       project rows shifter_reset_pulse and shifter_reset_pulse_mc hold a
+       1.5 ns pulse through at every corner and on 40 samples at ss,
+       VDDL 0.8 V, -40 C and 100 C. Not yet (build steps 4 and 5): a pump
+       sweep of charge per cycle against UP/DN skew, and the shifter's delay
+       in the extracted block against the cell's figure.
    * - DR2
      - The VCO sits 100 MHz from the analyzer centre at the step, which is
        the sampling rate, so a VCO stuck at 3.9 GHz reads as settled. The
@@ -97,9 +102,11 @@ The findings are listed in the following table.
        p-tap ring fails, NMOS in a deep-n-well ring passes, a ring with a
        gap of one contact pitch fails), ``make ring-check`` on the ringed
        cells in CI, and LVS of the body nets of a row in each kind of
-       ring, the isolated p-well included. Not yet (build steps 3 and 5):
-       the shifters in their rings, the clean block through the ring check
-       and the shifter yield row on the extracted layout.
+       ring, the isolated p-well included. The level shifter sits in its
+       three rings with the VDDL pfet in its own n-well, passes
+       ``make ring-check``, and passes LVS with VDDL as its own net, and
+       shifter_yield runs on the extracted shifter cell. Not yet (build
+       step 5): the clean block through the ring check.
    * - DR7
      - A comb that sums instead of averaging reads 40 times the frequency,
        and time stamps without the comb's half-sample term bias both
@@ -130,9 +137,12 @@ The findings are listed in the following table.
        divide ratio stops the run.
      - high
      - A PULSE reference, an event-driven d_osc divider fed with f_vco/N, a
-       200 ps maximum step and a divide ratio that ramps over 2 ns.
-     - Not yet (build step 7): the settle deck with an ideal pump against
-       the scipy ratio within 0.02 and both settling times within 0.1 us.
+       200 ps maximum step and a divide ratio that ramps over 2 ns. Planning
+       runs then found that d_osc samples its control input rather than
+       integrating it, so the transistor-level settle deck and its divider
+       are replaced by the fix of DR13.
+     - Not yet (build step 6): the test named under DR13, in which the
+       model with an ideal pump must match scipy within 0.05 us.
 
 2. Second review
 ================
@@ -187,3 +197,174 @@ The cases are listed in the following table.
        0.4 fC. Both are checked on the pump schematic before layout.
      - Not yet (build step 4): the follower offset and the net charge per
        cycle on the schematic, over mismatch.
+
+3. Review of the plan change after the first arrays
+===================================================
+
+A reading of the plan as changed after the first arrays were drawn gave
+DR10 to DR12 below, and planning runs gave DR13. The locked pending list
+has rows for DR1 to DR9 only, so a finding from DR10 on that is not yet
+covered stays open through the pending rows of the specification rows and
+parts that its test names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR10
+     - With the drawn arrays, one 32 um UP switch shared by both legs drops
+       about 0.087 V at 200 uA and ss, against 0.06 V in the headroom
+       table. The UP cascode leaves saturation and the fast-lock mismatch
+       at 1.3 V is -4.5% on nominal devices. With a spread of 0.42% to
+       0.55%, a sample then stays within 5% with a probability of only
+       0.82 to 0.88. The plan kept the fast-lock mismatch as a stretch
+       row, although the specification's mismatch row names no mode.
+     - high
+     - Each speed-up leg has its own switch pair (the plan, section 1.3),
+       so the normal switch carries 50 uA and the speed-up switch 150 uA.
+       The pump is sized for 3.5% or less at ss on nominal devices in both
+       modes. The fast-lock mismatch is a binding row, and the mismatch and
+       ratio Monte Carlo rows run at all three corners.
+     - Not yet (build steps 4 and 5): mismatch_fl and mismatch_fl_mc with
+       the other pump rows on the schematic and on the extracted block,
+       20 samples at tt, ss and ff.
+   * - DR11
+     - With shared switch pairs the two source nodes carry 16 P and 20 N
+       cascode drains, and with the switches and the wiring they reach
+       about 250 fF, against the 100 fF assumed. The 4 mV limit then gives
+       1.0 fC per cycle and moves the static offset from 5 ps to 20 ps at
+       exit, about 22 ppm after the analyzer. Holding 0.4 fC through the
+       follower alone needs 1.6 mV and brings the block near 11,300 um2.
+       An exit injection of 10 fC gives about 15 ppm, not 10 ppm.
+     - medium
+     - The speed-up switch pairs stay steered to DMP while FL is low, so
+       the normal-mode nodes carry about 60 fF and each leg's node
+       capacitance scales with its current. The follower limit is checked
+       again against the extracted node capacitance. The exit charge
+       budget is 7 fC, of which 3.5 fC is for the transmission gate.
+     - Not yet (build steps 4 and 5): the charge bench (q_cycle_fc in both
+       modes and q_exit_fc) on the schematic and on the extracted block,
+       and the flswitch row of q_exit_fc at 3.5 fC or less.
+   * - DR12
+     - Exits at both ends of the FL_L window make 9 settle runs. Settle on
+       the 20 mismatch samples of R5.1 would take 46 to 74 minutes on
+       2 cores at the schematic's cost of about 10 s per simulated
+       microsecond, before the higher cost of the extracted block.
+     - medium
+     - The pump bench prints mode_diff_pct on every sample, and settle runs
+       only on the two samples of the locked 20 where it is largest. The
+       run budget (the plan, section 5.5) counts the follower, flswitch,
+       charge and pump Monte Carlo runs.
+     - In place: CI prints each stage's time. Not yet (build steps 5 and
+       7): ``taskset -c 0,1 make test`` timed against 45 minutes once the
+       block is extracted and again with the settle runs in place.
+   * - DR13
+     - Planning runs of a transistor-level loop with the two pump arrays
+       and real switches cost 26 CPU s per simulated microsecond from
+       schematic netlists, 40 s with C-only and 500 s with R+C extraction.
+       The full block has about three times the devices, so eleven records
+       of 15 us take about 37 hours with R+C and 3 hours with C only on
+       2 cores. The d_osc divider of DR9 samples its control input once
+       per half period, so it drifted 76 ps on a 1 MHz ramp at a 10 ps
+       step, and in the loop it gave edge errors of -60 ps to +170 ps and
+       up to 120 ppm of false frequency error at any time step.
+     - high
+     - The settle bench has two levels (the plan, section 4.2). Short R+C
+       runs of the extracted block, about 450 ns per corner, measure the
+       pump's currents over CPOUT, its net charge per cycle at lock in each
+       mode and its exit and entry kicks. A cycle-by-cycle loop model in
+       Python uses them, with an exact divider edge from the integrated
+       phase and an exact update of the ideal filter. A transistor-level
+       loop with the schematic pump at tt, whose divider edge is shown to
+       be within 5 ps on a frequency ramp, runs outside CI as the second
+       simulation. The model must agree with it within 0.1 us on both
+       settling times and 2 ppm on the glitch. d_osc is not used.
+     - Not yet (build steps 5 and 6): the cost per nanosecond of the
+       extracted block at its first extraction,
+       ``taskset -c 0,1 make test`` against 45 minutes, the model with an
+       ideal pump against scipy within 0.05 us, and the second simulation
+       with its run in the settling study.
+
+4. Review of the two-level settle bench
+=======================================
+
+The settle bench that followed DR13 was checked against a separate
+cycle-by-cycle loop model, which gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR14
+     - The model passed the swept DC currents through the 1.5 ns overlap
+       and also added the measured lock charge, which already holds the
+       overlap and the mismatch. With +1% fast-lock mismatch, -6 fC of
+       sharing and injection and a clean normal mode, the loop has -3 fC
+       per cycle, a 24 ppm glitch and a ratio of 0.654, while the model
+       saw 0 fC, 4 ppm and 0.509 and passed the row.
+     - high
+     - Each cycle adds only the residual, Q_lock less (I_UP - I_DN)(1.5 ns)
+       at 1.15 V (the plan, section 4.2).
+     - Not yet (build step 6): a test that the model returns the measured
+       Q_lock in each mode at zero phase error.
+   * - DR15
+     - At the expected 1 to 1.5 CPU s per simulated nanosecond of the
+       extracted block, the 92 shifter transients of 100 ns would take 77
+       to 115 minutes on 2 cores, and the shifter fault up to 80 minutes
+       more. If a DC point costs about as much as a time point, the pump
+       sweeps add 50 to 75 minutes.
+     - high
+     - The shifter rows run on the extracted shifter cell with the
+       extracted load it drives, and a project row ties the delay of one
+       shifter in the whole block at ss to the cell's figure. The pump
+       sweep uses 20 mV steps, and runs with the same bench, corner and
+       sample are shared between rows. Every kind of extracted-block run
+       is timed at the first extraction, and CI is budgeted from those
+       figures (the plan, section 5.5).
+     - In place: CI prints each stage's time. Not yet (build step 5):
+       ``taskset -c 0,1 make test`` timed against 45 minutes.
+   * - DR16
+     - With the exit 160 cycles after the step, a 5 fC kick gives a
+       9.9 ppm glitch and a ratio of 0.507, and a 7 fC kick gives
+       12.1 ppm and 0.669. If the two ends of the FL_L window inject 5 fC
+       and 7 fC, the row passes or fails with the end that a single
+       record used.
+     - medium
+     - Each corner has two fast-lock records, one for each end of the
+       window with its measured kick, and the worse one counts (the plan,
+       section 4.2).
+     - Not yet (build steps 6 and 7): a model test with unequal kicks at
+       the two ends, in both orders, that must report the worse, and the
+       settle bench printing both records.
+   * - DR17
+     - mode_diff_pct took the larger of its signed values at 0.65 V and
+       1.15 V. A sample with +2.0% and +0.3% then outranked one with
+       +0.2% and -1.8%, although the exit happens at 1.15 V, where the
+       second moves the offset by 27 ps (about 40 ppm).
+     - medium
+     - mode_diff_pct is the difference at 1.15 V, and samples are ranked
+       by its magnitude (the plan, section 5.2).
+     - Not yet (build step 7): a ranking test with unequal samples of both
+       signs, in both orders.
+   * - DR18
+     - Taking the divider phase as the integrated VCO phase over the
+       present N steps it by theta (N1/N2 - 1) when N changes. At the
+       acceptance step from 97.5 to 97.525 that is -0.0103 cycle, and
+       settling read 1.935 us against 3.177 us with an exact divider. At
+       the full step the jump is a whole cycle.
+     - medium
+     - The divider phase advances by the integral of f_vco/N(t) from the
+       last edge (the plan, section 4.2).
+     - Not yet (build step 6): the model with an ideal pump against scipy
+       within 0.05 us at the small step, and a ratio step at a constant
+       VCO frequency whose divider edges must move by no phase.

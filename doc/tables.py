@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------------
 # tables.py : datasheet tables from a sign-off report
 # ----------------------------------------------------------------------------
-"""Write the generated tables of doc/primitives.rst from the last sign-off.
+"""Write the generated tables of the datasheets from the last sign-off.
 
-Run from the repository root after `signoff run signoff/primitives.toml`:
+Run from the repository root after `signoff run signoff/primitives.toml`
+and `signoff run signoff/fastlock_cp.toml`:
 
     .venv/bin/python doc/tables.py
 
-It writes doc/primitives_tables.rst, doc/switch_tables.rst and
-doc/ring_tables.rst.
+It writes doc/primitives_tables.rst, doc/switch_tables.rst,
+doc/ring_tables.rst and doc/level_shifter_tables.rst.
 """
 
 import csv
@@ -148,6 +149,31 @@ def ring_tables(sha: str) -> list[str]:
                           "Plan share (um2)"], rows)
 
 
+# ----------------------------------------------------------------------------
+# Level shifter
+# ----------------------------------------------------------------------------
+
+SHIFTER_REPORT = Path("build/signoff/fastlock_cp/report.json")
+SHIFTER_VALUES = Path("build/signoff/fastlock_cp/spec/values.csv")
+
+
+def shifter_tables(sha: str) -> list[str]:
+    if not SHIFTER_REPORT.is_file() or not SHIFTER_VALUES.is_file():
+        raise SystemExit(f"no sign-off report at {SHIFTER_REPORT}; run signoff run signoff/fastlock_cp.toml first")
+    report = json.loads(SHIFTER_REPORT.read_text())
+    with SHIFTER_VALUES.open() as handle:
+        values = [row for row in csv.DictReader(handle) if row["row"].startswith("shifter_")]
+    if not values:
+        raise SystemExit(f"{SHIFTER_VALUES} holds no shifter row")
+    area = figure(report["figures"], "level_shifter.area_um2")
+    lines = header("level_shifter_tables.rst", f"{SHIFTER_REPORT} and {SHIFTER_VALUES}") + [
+        f"These figures come from ``signoff run signoff/fastlock_cp.toml`` at commit {sha}, "
+        f"report {SHIFTER_REPORT}, verdict {report['verdict']}. The cell's area from LVS is {area:.0f} um2.", "",
+        "The shifter rows are given in the following table, measured on the extracted cell.", ""]
+    rows = [[row["row"], row["where"], f"{float(row['value']):.3g}", row["unit"], row["netlist"]] for row in values]
+    return lines + table(["Row", "Where", "Value", "Unit", "Netlist"], rows)
+
+
 def main() -> int:
     if not REPORT.is_file() or not VALUES.is_file():
         raise SystemExit(f"no sign-off report at {REPORT}; run signoff run signoff/primitives.toml first")
@@ -161,6 +187,7 @@ def main() -> int:
         "primitives_tables.rst": mirror_tables(report, values, run),
         "switch_tables.rst": switch_tables(values, run),
         "ring_tables.rst": ring_tables(sha),
+        "level_shifter_tables.rst": shifter_tables(sha),
     }
     for name, lines in outputs.items():
         (DOC / name).write_text("\n".join(lines))

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import cells, views
+from .blocks import level_shifter
 from .primitives import device_row, mirror_array, rings, switch_pair
 
 
@@ -27,6 +28,8 @@ def built_cells():
     for spec, kind in cells.RINGED:
         ringed = ringed_row(spec, kind)
         yield ringed.name, ringed.canvas, ringed.circuit
+    shifter = level_shifter.build()
+    yield shifter.name, shifter.canvas, shifter.circuit
 
 
 def ringed_row(spec, kind: str) -> rings.Ringed:
@@ -36,7 +39,7 @@ def ringed_row(spec, kind: str) -> rings.Ringed:
 
 def ringed_cells() -> list[str]:
     """Cells that hold their own guard rings, for the ring rule check."""
-    return [ringed_row(spec, kind).name for spec, kind in cells.RINGED]
+    return [ringed_row(spec, kind).name for spec, kind in cells.RINGED] + [level_shifter.NAME]
 
 
 def main(argv=None) -> int:

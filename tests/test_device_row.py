@@ -105,8 +105,7 @@ def test_drain_and_gate_overrides_make_a_shorted_device():
 
 
 @pytest.mark.parametrize("change", [dict(drains=(("C", "DC"),)), dict(gates=(("C", "GC"),)),
-                                    dict(gates=(("A", "B"),)), dict(gates=(("A", "DA"),)),
-                                    dict(gates=(("B", "S"),))])
+                                    dict(gates=(("A", "B"),))])
 def test_overrides_of_unknown_devices_or_the_body_are_refused(change):
     with pytest.raises(ValueError):
         device_row.build(replace(SPEC, **change))
@@ -114,3 +113,9 @@ def test_overrides_of_unknown_devices_or_the_body_are_refused(change):
 
 def test_a_body_other_than_b_is_named():
     assert device_row.build(replace(SPEC, body="VSS")).name == SPEC.cell_name() + "_bvss"
+
+
+def test_a_gate_net_that_is_also_a_drain_gets_both_buses():
+    row = device_row.build(replace(SPEC, gates=(("B", "DA"),)))
+    buses = sorted(box[1] for metal, box in row.canvas.pins["DA"] if metal == "met2")
+    assert len(buses) == 2 and buses[0] < buses[1]

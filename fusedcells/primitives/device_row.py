@@ -7,7 +7,9 @@ Each letter of the pattern is one unit of one device, drawn as `fingers`
 gate fingers that alternate source and drain and begin and end on a source.
 A device's drain, gate and source nets default to D<letter>, G<letter> and
 S<letter>.  A device given one net for its drain and source is drawn as a
-shorted device, such as a charge-compensation dummy.
+shorted device, such as a charge-compensation dummy.  A net that is both a
+gate and a source or drain net gets a gate bus and a channel bus, and the
+cell that uses the row joins them.
 Neighbouring units share their source region where the two sources are the
 same net, and otherwise the diffusion is broken between them.  Each end of
 the row gets a dummy finger whose gate and far side are tied to the
@@ -93,13 +95,8 @@ def check_spec(spec: RowSpec) -> None:
         unknown = {device for device, _ in pairs} - set(spec.devices)
         if unknown:
             raise ValueError(f"{what} name devices not in the pattern: {sorted(unknown)}")
-    gates = {spec.gate(device) for device in spec.devices}
-    channel = {spec.drain(device) for device in spec.devices} | {spec.source(device) for device in spec.devices}
-    if spec.body in gates:
+    if spec.body in {spec.gate(device) for device in spec.devices}:
         raise ValueError(f"the body net {spec.body} is also a gate net")
-    # gate and channel nets get buses of their own, which the row does not join
-    if gates & channel:
-        raise ValueError(f"nets {sorted(gates & channel)} are both gate and source or drain nets")
 
 
 @dataclass

@@ -195,6 +195,23 @@ def build(spec: RingSpec) -> Ring:
     return Ring(spec, name, canvas, Circuit(name, spec.ports, body=spec.ring_net))
 
 
+def tie(canvas: Canvas, shapes: list, ring_x: float) -> None:
+    """Run the cell's pins of the ring's net right to the ring's met1.
+
+    A tap strip (met1 running along x) is extended in met1 and a bus (met2)
+    in met2 with a via at the ring.  Taps that share a well or the substrate
+    are not one net to LVS, which needs the metal.
+    """
+    for metal, (x0, y0, x1, y1) in shapes:
+        if metal == "met1" and x1 - x0 > y1 - y0:
+            canvas.rect(tech.MET1, x1 - 0.1, y0, ring_x, y1)
+        elif metal == "met2":
+            canvas.rect(tech.MET2, x1 - 0.1, y0, snap(ring_x + METAL_WIDTH / 2), y1)
+            half = tech.VIA1_SIZE / 2
+            y = snap((y0 + y1) / 2)
+            canvas.rect(tech.VIA1, ring_x - half, y - half, ring_x + half, y + half)
+
+
 @dataclass
 class Ringed:
     name: str
@@ -227,6 +244,8 @@ def around(name: str, canvas: Canvas, circuit: Circuit, kind: str, width: float 
     for net_name, shapes in canvas.pins.items():
         for metal, box in shapes:
             top.pin(metal, net_name, *box)
+    tie(top, canvas.pins.get(spec.pwell if kind == "dnw" else spec.ring_net, []),
+        snap(inner[2] + spec.width / 2))
 
     ports = list(circuit.ports)
     for port in spec.ports:

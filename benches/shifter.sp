@@ -1,0 +1,204 @@
+* shifter.sp : delay, shortest pulse and leakage of the level shifter
+*-----------------------------------------------------------------------------
+* IN is a VDDL-level source with 50 ps edges.  Each output drives the gates
+* that it drives in the pump: OUT on GA and OUTB on GB of one 16 um and one
+* 48 um switch pair, with S at VDD - 0.3 V, DA and DB at 0.9 V, and B at VDD
+* from a source of its own, so that the pairs' well leakage is not counted
+* as the shifter's.
+*
+* delay_ns        worst of both input edges and both outputs, from IN at
+*                 VDDL/2 to the output at VDD/2, in the last of three cycles
+*                 at 40 MHz; 1000 where an output does not cross
+* pass            1 where delay_ns is 3 or less, else 0
+* skew_ns         OUTB crossing less OUT crossing, at the input edge where it
+*                 is larger in size; 1000 where an output does not cross
+* min_pulse_ns    shortest positive input pulse, VDDL/2 to VDDL/2, that takes
+*                 both outputs rail to rail, by bisection to 20 ps or better;
+*                 0.25 where a 250 ps pulse does, 1000 where a 3 ns one does not
+* reset_pulse_ok  1 where a 1.5 ns pulse takes both outputs rail to rail
+* static_na       VDD plus VDDL supply current, the worse of IN low and high
+* works           1 where both outputs sit at their rails in the 2 ns that end
+*                 0.5 ns before each input edge of the three cycles, and at
+*                 the end of the third
+*
+* Rail to rail: OUT above 90% of VDD and OUTB below 10% at some time, and OUT
+* below 10% and OUTB above 90% at the end of the run, 4 ns after the pulse.
+*-----------------------------------------------------------------------------
+
+* KLU halves the run time of the extracted cell
+.option klu
+
+.param tedge  = 50p
+.param period = 25n
+
+vdd  vdd  0 {vdd}
+vddl vddl 0 {vddl}
+vin  in   0 pulse(0 {vddl} 0.5n {tedge} {tedge} {period / 2 - tedge} {period})
+
+* IN OUT OUTB VDD VDDL VSS
+xdut in out outb vdd vddl 0 level_shifter
+
+* loads: DA GA S DB GB B
+vs   s 0 {vdd - 0.3}
+vd   d 0 0.9
+vb   b 0 {vdd}
+xl16 d out s d outb b switch_plvt_f4_w4l0p35
+xl48 d out s d outb b switch_plvt_f12_w4l0p35
+
+.control
+* search and steps
+let never       = 1000
+let resolution  = 20p
+let reset_width = 1.5n
+let shortest    = 250p
+let longest     = 3n
+let settle      = 4n
+let window      = 2n
+let pulse_start = 0.2n
+let train_step  = 100p
+let pulse_step  = 50p
+
+* Made before the first analysis, so that they outlive the plot in which
+* they are set.
+let train       = 0
+let tdelay      = 0
+let tedge       = 0
+let flat        = 0
+let period      = 0
+let stop        = 0
+let vddl_level  = 0
+let vdd_level   = 0
+let current_low = 0
+let static      = 0
+let delay       = 0
+let skew        = 0
+let works       = 1
+let reset_ok    = 0
+let failed      = 0
+let passed      = 0
+let width       = 0
+let runs        = 0
+
+* static current, IN low then IN high
+op
+let train       = @vin[pulse]
+let vddl_level  = train[1]
+let vdd_level   = @vdd[dc]
+let current_low = -(i(vdd) + i(vddl))
+alter @vin[pulse] = [ $&vddl_level $&vddl_level 0 1n 1n 1n 4n ]
+op
+let static = -(i(vdd) + i(vddl))
+if current_low gt static
+  let static = current_low
+end
+
+* Three cycles at 40 MHz.  The run ends 0.5 ns before the next edge, since
+* a run that ends on a corner of the source can stop on a timestep too small.
+let tdelay = train[2]
+let tedge  = train[3]
+let flat   = train[5]
+let period = train[6]
+let stop   = 3 * period
+alter @vin[pulse] = [ 0 $&vddl_level $&tdelay $&tedge $&tedge $&flat $&period ]
+tran 10p $&stop 0 $&train_step
+
+* delays in the last cycle
+let rise_start = tdelay + 2 * period
+let fall_start = rise_start + period / 2
+let half_vddl  = vddl_level / 2
+let half_vdd   = vdd_level / 2
+foreach name delay_rise_out delay_rise_outb delay_fall_out delay_fall_outb
+  let $name = never * 1n
+end
+meas tran delay_rise_out  trig v(in) val=$&half_vddl td=$&rise_start rise=1 targ v(out)  val=$&half_vdd td=$&rise_start rise=1
+meas tran delay_rise_outb trig v(in) val=$&half_vddl td=$&rise_start rise=1 targ v(outb) val=$&half_vdd td=$&rise_start fall=1
+meas tran delay_fall_out  trig v(in) val=$&half_vddl td=$&fall_start fall=1 targ v(out)  val=$&half_vdd td=$&fall_start fall=1
+meas tran delay_fall_outb trig v(in) val=$&half_vddl td=$&fall_start fall=1 targ v(outb) val=$&half_vdd td=$&fall_start rise=1
+foreach name delay_rise_out delay_rise_outb delay_fall_out delay_fall_outb
+  if $name gt delay
+    let delay = $name
+  end
+end
+let skew = delay_rise_outb - delay_rise_out
+if abs(delay_fall_outb - delay_fall_out) gt abs(skew)
+  let skew = delay_fall_outb - delay_fall_out
+end
+if delay ge never * 1n
+  let skew = never * 1n
+end
+
+* rails before each edge; up is the output that IN has sent high
+let high       = 1
+let half_index = 0
+while half_index lt 6
+  let finish = (half_index + 1) * period / 2
+  let inside = (time ge finish - window) and (time le finish)
+  let up     = high * v(out) + (1 - high) * v(outb)
+  let down   = high * v(outb) + (1 - high) * v(out)
+  if vecmin(up + 10 * (1 - inside)) lt 0.9 * vdd_level
+    let works = 0
+  end
+  if vecmax(down - 10 * (1 - inside)) gt 0.1 * vdd_level
+    let works = 0
+  end
+  let high       = 1 - high
+  let half_index = half_index + 1
+end
+
+* Pulses: the reset width first, then 250 ps where it passes or 3 ns where
+* it fails, then halves.  failed is the longest width that failed and passed
+* the shortest that passed.
+let passed = never * 1n
+let width  = reset_width
+while 1
+  let flat = width - tedge
+  let stop = pulse_start + width + settle
+  alter @vin[pulse] = [ 0 $&vddl_level $&pulse_start $&tedge $&tedge $&flat $&stop ]
+  tran 1p $&stop 0 $&pulse_step
+  let last = length(time) - 1
+  let ok   = (vecmax(v(out)) ge 0.9 * vdd_level) and (vecmin(v(outb)) le 0.1 * vdd_level)
+  let ok   = ok and (v(out)[last] le 0.1 * vdd_level) and (v(outb)[last] ge 0.9 * vdd_level)
+  if runs eq 0
+    let reset_ok = ok
+  end
+  let runs = runs + 1
+  if ok
+    let passed = width
+  else
+    let failed = width
+  end
+  if passed - failed le resolution
+    break
+  end
+  if passed ge never * 1n
+    if width ge longest
+      break
+    end
+    let width = longest
+  else
+    if failed eq 0
+      if width le shortest
+        break
+      end
+      let width = shortest
+    else
+      let width = (failed + passed) / 2
+    end
+  end
+end
+
+let delay_ns       = 1e9 * delay
+let pass           = delay_ns le 3
+let skew_ns        = 1e9 * skew
+let min_pulse_ns   = 1e9 * passed
+let reset_pulse_ok = reset_ok
+let static_na      = 1e9 * static
+echo "delay_ns = $&delay_ns"
+echo "pass = $&pass"
+echo "skew_ns = $&skew_ns"
+echo "min_pulse_ns = $&min_pulse_ns"
+echo "reset_pulse_ok = $&reset_pulse_ok"
+echo "static_na = $&static_na"
+echo "works = $&works"
+.endc
+.end

@@ -1,0 +1,126 @@
+..
+   level_shifter.rst : datasheet of the 0.9 V to 1.8 V level shifter
+
+=========================================
+fusedcells level shifter (0.9 V to 1.8 V)
+=========================================
+
+1. Design
+=========
+
+The level shifter takes UP, DN or FL from the 0.9 V logic domain (VDDL) to
+the 1.8 V domain (VDD) of the pump's switch gates. It is a differential
+cascode voltage switch. An inverter on VDDL makes INB from IN, and IN and
+INB drive an nfet_01v8_lvt pair whose drains X and Y are held by weak
+cross-coupled pfet_01v8 loads. Node Y follows IN. Both outputs are taken
+from Y alone through an inverter chain, Y to Y1 to Y2, with OUT driven from
+Y1 and OUTB from Y2. A pulse too short to flip the latch therefore moves
+neither output, and both switches of a pair never conduct together. OUTB
+switches one inverter later than OUT.
+
+The VDDL inverter's pfet_01v8_lvt sits in its own n-well tied to VDDL,
+because an n-well on VDD would put its body 0.8 V above its source and cut
+its drive at ss and -40 C. The input pair is low-threshold so that it wins
+against the loads with VDDL at 0.8 V at ss and -40 C. One generator with
+one size serves all three shifters of the pump.
+
+The devices are given in the following table. Each row of the layout is a
+device row of the library, so every device is drawn as two-finger units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Fingers x W/L (um)
+     - Gate, drain, source
+   * - VDDL inverter pfet
+     - pfet_01v8_lvt
+     - 4 x 2 / 0.35
+     - IN, INB, VDDL
+   * - VDDL inverter nfet
+     - nfet_01v8_lvt
+     - 4 x 0.5 / 0.15
+     - IN, INB, VSS
+   * - Input pair, each
+     - nfet_01v8_lvt
+     - 2 x 4 / 0.15
+     - IN, X, VSS and INB, Y, VSS
+   * - Loads, each
+     - pfet_01v8
+     - 2 x 0.42 / 0.15
+     - Y, X, VDD and X, Y, VDD
+   * - First and second inverter, each
+     - nfet_01v8 and pfet_01v8
+     - 2 x 1 / 0.15 and 2 x 2 / 0.15
+     - Y to Y1, Y1 to Y2
+   * - Output drivers, each
+     - nfet_01v8 and pfet_01v8
+     - 4 x 1 / 0.15 and 4 x 2 / 0.15
+     - Y1 to OUT, Y2 to OUTB
+
+The input pair has about 10 times the W/L of a load, so it wins with
+VDDL at 0.8 V at ss and -40 C. The loads still pull the latch node up, and
+that pull-up against the wiring of X and Y sets the rising delay and the
+shortest pulse. Three findings from runs of the extracted cell during
+design set the sizes. Narrow lvt fingers lose drive (at ss, -40 C and
+0.8 V an nfet_01v8_lvt finger of 1 um gives about 13 uA/um and one of 4 um
+about 23 uA/um), so the pair and the VDDL pfet use wide fingers. The wiring
+of X, Y and the chain nets adds 10 fF to 18 fF each, so the chain is twice
+the size that the schematic alone would need. Loads of L 0.25 um gave about
+the same delay as L 0.15 um but a shortest pulse of 1.23 ns against
+0.87 ns, so the loads are short and narrow rather than long. Those runs
+were exploratory and are not kept.
+
+2. Ports
+========
+
+The ports are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - IN
+     - input
+     - logic input on VDDL
+   * - OUT
+     - output
+     - follows IN, on VDD
+   * - OUTB
+     - output
+     - complement of OUT, one inverter later
+   * - VDD
+     - supply
+     - 1.8 V, the latch, the output chain and their n-well
+   * - VDDL
+     - supply
+     - 0.9 V, the input inverter's pfet and its own n-well
+   * - VSS
+     - ground
+     - every nfet and the p-tap ring
+
+3. Layout
+=========
+
+The cell stacks three guard rings. The VDDL inverter's pfet is at the bottom
+in an n-tap ring to VDDL, every nfet is in the middle in one p-tap ring to
+VSS, and the latch loads and the output chain's pfets are at the top in an
+n-tap ring to VDD. The two n-wells are thus kept apart by the nfet ring, far
+more than the 1.27 um well spacing. Inside each ring the rows' supply buses
+and tap strips run to the ring's metal. The internal nets run right out of
+the rings on met2 to one met1 trunk per net, and IN, OUT and OUTB are pinned
+on their trunks. ``make ring-check`` passes on the cell.
+
+.. figure:: img/level_shifter.png
+
+   ``level_shifter``: VDDL ring at the bottom, nfet ring in the middle, VDD
+   ring at the top, and the trunks on the right. Rendered by doc/render.py
+   from the built GDS.
+
+4. Measured figures
+===================
+
+SHIFTER_FIGURES

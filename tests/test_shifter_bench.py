@@ -1,0 +1,245 @@
+# ----------------------------------------------------------------------------
+# test_shifter_bench.py : arithmetic of the shifter bench on stand-in cells
+# ----------------------------------------------------------------------------
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "shifter.sp"
+STUB = ROOT / "tests" / "cases" / "shifter_stub.sp"
+
+FIGURES = ["delay_ns", "pass", "skew_ns", "min_pulse_ns", "reset_pulse_ok", "static_na", "works"]
+LOADS   = ["xl16", "xl48"]
+
+# stub delays in ns, levels in parts of VDD, currents in A
+BASE = {"vdd": 1.8, "vddl": 0.9,
+        "rise_out": 1, "fall_out": 1, "fall_outb": 1, "rise_outb": 1,
+        "swing_out": 1, "swing_outb": 1, "bottom": 0,
+        "i_low": 0, "i_high": 0, "i_vddl": 0,
+        "min_pulse": 0.5, "hold": 1}
+
+# the edge measures that may find no crossing, as in the bench's may_fail
+ALLOWED = r"Error: measure\s+delay_(rise|fall)_outb?\s"
+
+NEVER        = 1000
+DELAY_TOL    = 0.010
+RESOLUTION   = 0.020
+STUB_MINIMUM = 0.8137
+
+
+def figures_of(output: str, wanted=FIGURES) -> dict:
+    """Figures printed as 'name = number'; every wanted one, once, finite."""
+    found = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if match:
+            found.setdefault(match.group(1), []).append(match.group(2))
+    figures = {}
+    for name in wanted:
+        values = found.get(name, [])
+        if len(values) != 1:
+            raise RuntimeError(f"bench failed: {name} printed {len(values)} times")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise RuntimeError(f"bench failed: {name} = {values[0]} is not a number") from None
+        if not math.isfinite(value):
+            raise RuntimeError(f"bench failed: {name} = {values[0]} is not finite")
+        figures[name] = value
+    return figures
+
+
+def edges_of(output: str) -> dict:
+    """Delays of the four edge measures in ns, where they found a crossing."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(delay_\w+)\s+=\s+(\S+) targ=", output):
+        found[name] = 1e9 * float(value)
+    return found
+
+
+def run_bench(tmp_path, cell="stub_shifter", reset_width=None, **given) -> dict:
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if not STUB.is_file():
+        pytest.fail(f"{STUB} is missing")
+    text = DECK.read_text()
+    text, count = re.subn(r"^(xdut\s.*\s)level_shifter$", rf"\g<1>{cell}", text, flags=re.M)
+    assert count == 1, "xdut"
+    for load in LOADS:
+        text, count = re.subn(rf"^({load}\s.*\s)switch_plvt_\S+$", r"\g<1>stub_load", text, flags=re.M)
+        assert count == 1, load
+    if reset_width is not None:
+        text, count = re.subn(r"^let reset_width\s*=\s*\S+$", f"let reset_width = {reset_width}n",
+                              text, flags=re.M)
+        assert count == 1, "reset_width"
+    params = " ".join(f"{name}={value}" for name, value in {**BASE, **given}.items())
+    text = text.replace(".control", f".param {params}\n.include {STUB}\n.control", 1)
+    deck = tmp_path / "shifter.sp"
+    deck.write_text(text)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset rndseed=1\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=120)
+    if done.returncode:
+        raise RuntimeError(f"bench failed: {done.stdout[-400:]} {done.stderr[-400:]}")
+    errors = [line for line in (done.stdout + done.stderr).splitlines()
+              if re.match(r"\s*(error|warning)\b", line, re.I) and not re.match(ALLOWED, line)]
+    if errors:
+        raise RuntimeError(f"bench failed: {errors[0]}")
+    figures = figures_of(done.stdout)
+    figures.update(edges_of(done.stdout))
+    return figures
+
+
+# delay: the worse edge, each edge from its own input edge
+
+@pytest.mark.parametrize("given, worst", [
+    ({"rise_out": 1.2, "fall_out": 0.7, "fall_outb": 1.0, "rise_outb": 0.6}, 1.2),
+    ({"rise_out": 0.7, "fall_out": 1.2, "fall_outb": 0.6, "rise_outb": 1.0}, 1.2),
+    ({"rise_out": 0.7, "fall_out": 0.6, "fall_outb": 1.5, "rise_outb": 1.0}, 1.5),
+    ({"rise_out": 0.7, "fall_out": 0.6, "fall_outb": 1.0, "rise_outb": 1.5}, 1.5),
+], ids=["rise_slower", "fall_slower", "outb_fall_slower", "outb_rise_slower"])
+def test_the_worse_edge_is_reported(tmp_path, given, worst):
+    figures = run_bench(tmp_path, **given)
+    assert figures["delay_ns"] == pytest.approx(worst, abs=DELAY_TOL)
+    assert figures["delay_rise_out"] == pytest.approx(given["rise_out"], abs=DELAY_TOL)
+    assert figures["delay_fall_out"] == pytest.approx(given["fall_out"], abs=DELAY_TOL)
+    assert figures["delay_rise_outb"] == pytest.approx(given["fall_outb"], abs=DELAY_TOL)
+    assert figures["delay_fall_outb"] == pytest.approx(given["rise_outb"], abs=DELAY_TOL)
+    assert figures["pass"] == 1
+
+
+@pytest.mark.parametrize("delay, passed", [(2.99, 1), (3.01, 0)])
+def test_pass_at_three_ns(tmp_path, delay, passed):
+    figures = run_bench(tmp_path, fall_out=delay)
+    assert figures["delay_ns"] == pytest.approx(delay, abs=DELAY_TOL)
+    assert figures["pass"] == passed
+
+
+# skew: OUTB crossing less OUT crossing, the input edge where it is larger
+
+@pytest.mark.parametrize("given, skew", [
+    ({"rise_out": 1.0, "fall_outb": 1.3, "fall_out": 1.0, "rise_outb": 1.1}, 0.3),
+    ({"rise_out": 1.0, "fall_outb": 0.8, "fall_out": 1.0, "rise_outb": 1.1}, -0.2),
+    ({"rise_out": 1.0, "fall_outb": 1.1, "fall_out": 1.0, "rise_outb": 0.7}, -0.3),
+])
+def test_skew_sign_and_edge(tmp_path, given, skew):
+    assert run_bench(tmp_path, **given)["skew_ns"] == pytest.approx(skew, abs=DELAY_TOL)
+
+
+# an output that never crosses VDD/2
+
+@pytest.mark.parametrize("swing", ["swing_out", "swing_outb"])
+def test_an_output_that_never_crosses_fails(tmp_path, swing):
+    figures = run_bench(tmp_path, **{swing: 0.45})
+    assert figures["pass"] == 0
+    assert figures["delay_ns"] >= NEVER
+    assert figures["skew_ns"] >= NEVER
+    assert figures["works"] == 0
+    assert figures["reset_pulse_ok"] == 0
+    assert figures["min_pulse_ns"] >= NEVER
+
+
+# rail to rail: above 90% and below 10% of VDD
+
+@pytest.mark.parametrize("given, rails", [
+    ({"swing_out": 0.95, "swing_outb": 0.95, "bottom": 0.05}, 1),
+    ({"swing_out": 0.85}, 0),
+    ({"swing_outb": 0.85}, 0),
+    ({"bottom": 0.15}, 0),
+], ids=["inside", "out_low_top", "outb_low_top", "high_bottom"])
+def test_rail_levels(tmp_path, given, rails):
+    figures = run_bench(tmp_path, **given)
+    assert figures["pass"] == 1
+    assert figures["works"] == rails
+    assert figures["reset_pulse_ok"] == rails
+
+
+# works: both outputs at their rails at the end of every half period
+
+@pytest.mark.parametrize("delay, works", [(9.5, 1), (10.5, 0)])
+def test_works_needs_the_rails_before_the_next_edge(tmp_path, delay, works):
+    assert run_bench(tmp_path, rise_out=delay)["works"] == works
+
+
+# shortest pulse
+
+@pytest.fixture(scope="module")
+def found_pulse(tmp_path_factory) -> float:
+    figures = run_bench(tmp_path_factory.mktemp("search"), cell="stub_pulse", min_pulse=STUB_MINIMUM)
+    return figures["min_pulse_ns"]
+
+
+def test_the_search_finds_the_stub_minimum(found_pulse):
+    assert STUB_MINIMUM <= found_pulse <= STUB_MINIMUM + RESOLUTION
+
+
+@pytest.mark.parametrize("offset, passed", [(RESOLUTION, 1), (-RESOLUTION, 0)])
+def test_a_pulse_either_side_of_the_minimum(tmp_path, found_pulse, offset, passed):
+    figures = run_bench(tmp_path, cell="stub_pulse", min_pulse=STUB_MINIMUM,
+                        reset_width=round(found_pulse + offset, 6))
+    assert figures["reset_pulse_ok"] == passed
+
+
+@pytest.mark.parametrize("minimum, passed", [(1.3, 1), (1.7, 0)])
+def test_reset_pulse_against_the_stub_minimum(tmp_path, minimum, passed):
+    figures = run_bench(tmp_path, cell="stub_pulse", min_pulse=minimum)
+    assert figures["reset_pulse_ok"] == passed
+    assert minimum <= figures["min_pulse_ns"] <= minimum + RESOLUTION
+
+
+def test_no_pulse_up_to_3_ns_passes(tmp_path):
+    assert run_bench(tmp_path, cell="stub_pulse", min_pulse=3.2)["min_pulse_ns"] >= NEVER
+
+
+def test_a_stub_inside_the_lower_bracket_reads_250_ps(tmp_path):
+    assert run_bench(tmp_path, cell="stub_pulse", min_pulse=0.1)["min_pulse_ns"] == pytest.approx(0.25)
+
+
+# static current, both supplies, worst input state
+
+def test_a_known_static_current_reads_back(tmp_path):
+    figures = run_bench(tmp_path, i_low="40n", i_high="40n", i_vddl="2n")
+    assert figures["static_na"] == pytest.approx(42, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [("30n", "70n"), ("70n", "30n")])
+def test_static_current_of_the_worse_state(tmp_path, low, high):
+    figures = run_bench(tmp_path, i_low=low, i_high=high, i_vddl="2n")
+    assert figures["static_na"] == pytest.approx(72, rel=1e-6)
+
+
+# missing or garbled input
+
+def test_a_missing_cell_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="bench failed"):
+        run_bench(tmp_path, cell="nokit_shifter")
+
+
+def test_output_without_figures_fails():
+    with pytest.raises(RuntimeError, match="printed 0 times"):
+        figures_of("Note: Simulation executed from .control section\n")
+
+
+def test_output_missing_one_figure_fails():
+    output = "\n".join(f"{name} = 1" for name in FIGURES[1:])
+    with pytest.raises(RuntimeError, match=FIGURES[0]):
+        figures_of(output)
+
+
+def test_a_figure_printed_twice_fails():
+    output = "\n".join(f"{name} = 1" for name in FIGURES + ["pass"])
+    with pytest.raises(RuntimeError, match="pass printed 2 times"):
+        figures_of(output)
+
+
+@pytest.mark.parametrize("value", ["nan", "1e400", "-"])
+def test_a_garbled_figure_fails(value):
+    output = "\n".join(f"{name} = {value if name == 'static_na' else 1}" for name in FIGURES)
+    with pytest.raises(RuntimeError, match="static_na"):
+        figures_of(output)

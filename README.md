@@ -29,13 +29,14 @@ The process kit is sky130A under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS`
 | fusedcells/tech.py | sky130A layers, design rules and grid |
 | fusedcells/draw/ | diffusion stripes, contacts, vias, buses, pins and labels |
 | fusedcells/primitives/ | device_row, mirror_array, switch_pair, the guard rings and the common-centroid placer |
+| fusedcells/blocks/ | the pump's sub-blocks (the level shifter) and the helpers that stack and route them |
 | fusedcells/checks/ | the guard-ring rule check, `python -m fusedcells.checks.ring GDS CELL...` |
 | fusedcells/cells.py | the cells that are signed off, with their sizes |
 | fusedcells/views.py | netlist, GDS and LEF writers |
 | benches/ | ngspice decks |
 | signoff/ | configurations, locked limits and the pending list |
 | netlists/, lef/ | committed views, held equal to the built ones by sign-off |
-| tests/ | pytest |
+| tests/ | pytest, with own inputs in tests/cases/, planted faults in tests/faults/ and known misses in tests/misses.md |
 | doc/ | datasheets, the design review table, and the scripts that make the datasheet tables and layout pictures |
 
 ## Working on a cell
