@@ -123,4 +123,34 @@ on their trunks. ``make ring-check`` passes on the cell.
 4. Measured figures
 ===================
 
-SHIFTER_FIGURES
+The shifter rows run the shifter bench (benches/shifter.sp) on the
+extracted cell, never on the whole block. The input is a VDDL-level source
+with 50 ps edges at 40 MHz, and each output drives the gates that it drives
+in the pump, modelled as one 16 um and one 48 um UP switch pair (OUT on GA,
+OUTB on GB). The delay is the worst of both edges and both outputs, from IN
+at VDDL/2 to the output at VDD/2. The shortest pulse is found by bisection
+to 20 ps, and a pulse takes the outputs rail to rail when OUT passes 90% of
+VDD and OUTB 10%, and both return. The project rows shifter_reset_pulse and
+shifter_reset_pulse_mc hold the 1.5 ns PFD reset pulse through at every
+corner and on the 40 samples of the yield row's conditions.
+
+.. include:: level_shifter_tables.rst
+
+The yield row holds with every sample passing at both temperatures. The
+shortest pulse at ss with VDDL at 0.8 V is well under the 1.5 ns reset
+width, so the reset pulse reaches the switch gates on every sample.
+
+The static current misses its stretch target of 100 nA at 100 C, a row
+that gates nothing. An operating-point run of the schematic at ff and
+100 C with IN high put 2.4 uA on VDDL and 0.97 uA on VDD. With every lvt
+device swapped for its standard-threshold kind the VDDL current fell to
+5 nA and the VDD current stayed at 0.95 uA, so the VDDL share is the
+leakage of the VDDL inverter's lvt pfet and the VDD share that of the
+standard devices of the latch and the output chain. That run is not kept.
+A smaller or longer VDDL pfet would cut the larger share at the cost of the
+falling delay, which the binding yield row needs more.
+
+The fault shifter_std_vt (tests/faults/shifter_std_vt.patch) draws the input
+pair in nfet_01v8. The fault run rebuilds the views and must fail
+shifter_yield, and in the run above it did, with no sample passing at
+-40 C.
