@@ -2,13 +2,14 @@
 # test_shifter_bench.py : arithmetic of the shifter bench on stand-in cells
 # ----------------------------------------------------------------------------
 
-import math
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+import bench_output
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "shifter.sp"
@@ -34,25 +35,7 @@ STUB_MINIMUM = 0.8137
 
 
 def figures_of(output: str, wanted=FIGURES) -> dict:
-    """Figures printed as 'name = number'; every wanted one, once, finite."""
-    found = {}
-    for line in output.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if match:
-            found.setdefault(match.group(1), []).append(match.group(2))
-    figures = {}
-    for name in wanted:
-        values = found.get(name, [])
-        if len(values) != 1:
-            raise RuntimeError(f"bench failed: {name} printed {len(values)} times")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise RuntimeError(f"bench failed: {name} = {values[0]} is not a number") from None
-        if not math.isfinite(value):
-            raise RuntimeError(f"bench failed: {name} = {values[0]} is not finite")
-        figures[name] = value
-    return figures
+    return bench_output.figures_of(output, wanted)
 
 
 def edges_of(output: str) -> dict:

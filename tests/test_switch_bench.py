@@ -2,7 +2,6 @@
 # test_switch_bench.py : arithmetic of the switch bench on stand-in cells
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import re
 import shutil
@@ -10,6 +9,8 @@ import subprocess
 from pathlib import Path
 
 import pytest
+
+import bench_output
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "switch.sp"
@@ -30,25 +31,7 @@ EPSILON_0 = 8.8541878128e-12
 
 
 def figures_of(output: str, wanted=FIGURES) -> dict:
-    """Figures printed as 'name = number'; every wanted one, once, finite."""
-    found = {}
-    for line in output.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if match:
-            found.setdefault(match.group(1), []).append(match.group(2))
-    figures = {}
-    for name in wanted:
-        values = found.get(name, [])
-        if len(values) != 1:
-            raise RuntimeError(f"bench failed: {name} printed {len(values)} times")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise RuntimeError(f"bench failed: {name} = {values[0]} is not a number") from None
-        if not math.isfinite(value):
-            raise RuntimeError(f"bench failed: {name} = {values[0]} is not finite")
-        figures[name] = value
-    return figures
+    return bench_output.figures_of(output, wanted)
 
 
 def kit_library() -> Path:
