@@ -31,13 +31,19 @@ CORNERS = ("tt", "ss", "ff")
 SWITCH_ROW = re.compile(r"switch_(ron|q)_(\w+?)(?:_(\dv\d))?")
 
 
+# what a sign-off run reads from the repository
+SOURCES = ["fusedcells", "benches", "signoff", "netlists", "lef", "tests/faults"]
+
+
 def commit() -> str:
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "fusedcells", "benches", "signoff"],
+    """The last commit that changed what a sign-off run reads."""
+    changed = subprocess.run(["git", "status", "--porcelain", "--"] + SOURCES,
                              capture_output=True, text=True, check=True)
     if changed.stdout.strip():
         raise SystemExit("the generators, benches or configurations have local changes; commit them first")
-    return head.stdout.strip()
+    last = subprocess.run(["git", "log", "-1", "--format=%h", "--"] + SOURCES,
+                          capture_output=True, text=True, check=True)
+    return last.stdout.strip()
 
 
 def table(header: list[str], rows: list[list[str]]) -> list[str]:
@@ -170,7 +176,22 @@ def shifter_tables(sha: str) -> list[str]:
         f"These figures come from ``signoff run signoff/fastlock_cp.toml`` at commit {sha}, "
         f"report {SHIFTER_REPORT}, verdict {report['verdict']}. The cell's area from LVS is {area:.0f} um2.", "",
         "The shifter rows are given in the following table, measured on the extracted cell.", ""]
-    rows = [[row["row"], row["where"], f"{float(row['value']):.3g}", row["unit"], row["netlist"]] for row in values]
+    # one line for the samples of a row at one condition, with their range
+    merged: dict[tuple[str, str], list] = {}
+    for row in values:
+        where = re.sub(r" sample \d+$", "", row["where"])
+        key = (row["row"], where)
+        if key not in merged:
+            merged[key] = [row, []]
+        merged[key][1].append(float(row["value"]))
+    rows = []
+    for (name, where), (first, numbers) in merged.items():
+        if len(numbers) == 1:
+            value = f"{numbers[0]:.3g}"
+        else:
+            where = f"{where}, {len(numbers)} samples"
+            value = f"{min(numbers):.3g} to {max(numbers):.3g}"
+        rows.append([name, where, value, first["unit"], first["netlist"]])
     return lines + table(["Row", "Where", "Value", "Unit", "Netlist"], rows)
 
 
