@@ -323,7 +323,10 @@ defaults. The ports are given in the following table.
 A ring alone holds no device, so it can't pass LVS on its own. Each kind is
 therefore signed off around a device row whose body is the ring's net, as
 given in the following table. The row stays a placed cell inside the ring's
-cell, and its pins are labelled again in the ring's cell. The deep-n-well
+cell, and its pins are labelled again in the ring's cell. The row's pins on
+the ring's net (its tap strip in met1 and any supply bus in met2) are run to
+the ring's metal, because taps that share a well or the substrate are not
+one net to LVS. The deep-n-well
 case names the isolated p-well PW in the schematic as the body of its
 devices and a port, and VDD as the port of the n-well.
 
