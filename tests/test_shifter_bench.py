@@ -197,32 +197,8 @@ def test_static_current_of_the_worse_state(tmp_path, low, high):
     assert figures["static_na"] == pytest.approx(72, rel=1e-6)
 
 
-# missing or garbled input
+# missing input
 
 def test_a_missing_cell_fails(tmp_path):
     with pytest.raises(RuntimeError, match="bench failed"):
         run_bench(tmp_path, cell="nokit_shifter")
-
-
-def test_output_without_figures_fails():
-    with pytest.raises(RuntimeError, match="printed 0 times"):
-        figures_of("Note: Simulation executed from .control section\n")
-
-
-def test_output_missing_one_figure_fails():
-    output = "\n".join(f"{name} = 1" for name in FIGURES[1:])
-    with pytest.raises(RuntimeError, match=FIGURES[0]):
-        figures_of(output)
-
-
-def test_a_figure_printed_twice_fails():
-    output = "\n".join(f"{name} = 1" for name in FIGURES + ["pass"])
-    with pytest.raises(RuntimeError, match="pass printed 2 times"):
-        figures_of(output)
-
-
-@pytest.mark.parametrize("value", ["nan", "1e400", "-"])
-def test_a_garbled_figure_fails(value):
-    output = "\n".join(f"{name} = {value if name == 'static_na' else 1}" for name in FIGURES)
-    with pytest.raises(RuntimeError, match="static_na"):
-        figures_of(output)

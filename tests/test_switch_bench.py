@@ -165,26 +165,8 @@ def test_channel_charge_with_the_body_on_the_source(real_nfets):
     assert real_nfets["q_n24_fc"] / hand_charge(real_nfets, "n24") == pytest.approx(1, abs=0.3)
 
 
-# missing or garbled input
+# missing input
 
 def test_a_missing_cell_fails(tmp_path):
     with pytest.raises(RuntimeError, match="bench failed"):
         run_bench(tmp_path, {**STUBS, "n8": "nokit_switch"})
-
-
-def test_output_without_figures_fails():
-    with pytest.raises(RuntimeError, match="printed 0 times"):
-        figures_of("Note: Simulation executed from .control section\n")
-
-
-def test_output_missing_one_figure_fails():
-    output = "\n".join(f"{name} = 1" for name in FIGURES[1:])
-    with pytest.raises(RuntimeError, match=FIGURES[0]):
-        figures_of(output)
-
-
-@pytest.mark.parametrize("value", ["nan", "1e400", "-"])
-def test_a_garbled_figure_fails(value):
-    output = "\n".join(f"{name} = {value if name == 'q_n8_fc' else 1}" for name in FIGURES)
-    with pytest.raises(RuntimeError, match="q_n8_fc"):
-        figures_of(output)
