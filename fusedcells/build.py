@@ -13,23 +13,14 @@ from .primitives import device_row, mirror_array, rings, switch_pair
 
 
 def built_cells():
-    for spec in cells.MIRRORS:
-        array = mirror_array.build(spec)
-        yield array.name, array.canvas, array.circuit
-    for spec in cells.ROWS:
-        row = device_row.build(spec)
-        yield row.name, row.canvas, row.circuit
-    for spec in cells.SWITCHES:
-        pair = switch_pair.build(spec)
-        yield pair.name, pair.canvas, pair.circuit
-    for spec in cells.GATES:
-        gate = switch_pair.build_gate(spec)
-        yield gate.name, gate.canvas, gate.circuit
-    for spec, kind in cells.RINGED:
-        ringed = ringed_row(spec, kind)
-        yield ringed.name, ringed.canvas, ringed.circuit
-    shifter = level_shifter.build()
-    yield shifter.name, shifter.canvas, shifter.circuit
+    built = [mirror_array.build(spec) for spec in cells.MIRRORS]
+    built += [device_row.build(spec) for spec in cells.ROWS]
+    built += [switch_pair.build(spec) for spec in cells.SWITCHES]
+    built += [switch_pair.build_gate(spec) for spec in cells.GATES]
+    built += [ringed_row(spec, kind) for spec, kind in cells.RINGED]
+    built.append(level_shifter.build())
+    for cell in built:
+        yield cell.name, cell.canvas, cell.circuit
 
 
 def ringed_row(spec, kind: str) -> rings.Ringed:

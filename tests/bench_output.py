@@ -1,9 +1,14 @@
 # ----------------------------------------------------------------------------
-# bench_output.py : figures printed by a bench deck
+# bench_output.py : running a bench deck and reading its figures
 # ----------------------------------------------------------------------------
 
 import math
 import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
 
 
 def figures_of(output: str, wanted: list[str]) -> dict:
@@ -26,3 +31,19 @@ def figures_of(output: str, wanted: list[str]) -> dict:
             raise RuntimeError(f"bench failed: {name} = {values[0]} is not finite")
         figures[name] = value
     return figures
+
+
+def run_deck(folder: Path, name: str, text: str) -> subprocess.CompletedProcess:
+    """Write a deck into its own folder and run it in batch ngspice on one thread.
+
+    A missing ngspice fails the test, and a non-zero exit raises.
+    """
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = folder / name
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset rndseed=1\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    if done.returncode:
+        raise RuntimeError(f"bench failed: {done.stdout[-400:]} {done.stderr[-400:]}")
+    return done

@@ -3,35 +3,30 @@
 # ----------------------------------------------------------------------------
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import bench_output
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "mirror.sp"
 STUB = ROOT / "tests" / "cases" / "mirror_stub.sp"
 
 
-
 def run_bench(tmp_path, errors: dict, n_cell="stub_n", p_cell="stub_p") -> dict:
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     text = DECK.read_text()
     text = re.sub(r"(^xn .*?)mirror_n_\S+", rf"\g<1>{n_cell}", text, flags=re.M)
     text = re.sub(r"(^xp .*?)mirror_p_\S+", rf"\g<1>{p_cell}", text, flags=re.M)
     params = " ".join(f"{name}={value}" for name, value in errors.items())
     text = text.replace(".control", f".param vdd=1.8 {params}\n.include {STUB}\n.control", 1)
-    deck = tmp_path / "mirror.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
+    done = bench_output.run_deck(tmp_path, "mirror.sp", text)
     figures = {}
     for line in done.stdout.splitlines():
         match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    if done.returncode or "ratio_err_pct" not in figures:
+    if "ratio_err_pct" not in figures:
         raise RuntimeError(f"bench failed: {done.stdout[-400:]} {done.stderr[-400:]}")
     return figures
 

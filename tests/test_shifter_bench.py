@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -47,8 +45,6 @@ def edges_of(output: str) -> dict:
 
 
 def run_bench(tmp_path, cell="stub_shifter", reset_width=None, **given) -> dict:
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     if not STUB.is_file():
         pytest.fail(f"{STUB} is missing")
     text = DECK.read_text()
@@ -63,13 +59,7 @@ def run_bench(tmp_path, cell="stub_shifter", reset_width=None, **given) -> dict:
         assert count == 1, "reset_width"
     params = " ".join(f"{name}={value}" for name, value in {**BASE, **given}.items())
     text = text.replace(".control", f".param {params}\n.include {STUB}\n.control", 1)
-    deck = tmp_path / "shifter.sp"
-    deck.write_text(text)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset rndseed=1\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=120)
-    if done.returncode:
-        raise RuntimeError(f"bench failed: {done.stdout[-400:]} {done.stderr[-400:]}")
+    done = bench_output.run_deck(tmp_path, "shifter.sp", text)
     errors = [line for line in (done.stdout + done.stderr).splitlines()
               if re.match(r"\s*(error|warning)\b", line, re.I) and not re.match(ALLOWED, line)]
     if errors:

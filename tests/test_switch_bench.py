@@ -4,8 +4,6 @@
 
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -44,8 +42,6 @@ def kit_library() -> Path:
 
 
 def run_bench(tmp_path, cells=STUBS, kit=False, extra="", wanted=FIGURES, **given) -> dict:
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     text = DECK.read_text()
     for tag, cell in cells.items():
         text, count = re.subn(rf"^(x{tag}\s.*\s)\S+$", rf"\g<1>{cell}", text, flags=re.M)
@@ -54,13 +50,7 @@ def run_bench(tmp_path, cells=STUBS, kit=False, extra="", wanted=FIGURES, **give
     library = f".lib {kit_library()} tt\n" if kit else ""
     text = text.replace(".control", f".param {params}\n.include {STUB}\n{library}.control", 1)
     text = text.replace(".endc", f"{extra}.endc", 1)
-    deck = tmp_path / "switch.sp"
-    deck.write_text(text)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset rndseed=1\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=120)
-    if done.returncode:
-        raise RuntimeError(f"bench failed: {done.stdout[-400:]} {done.stderr[-400:]}")
+    done = bench_output.run_deck(tmp_path, "switch.sp", text)
     return figures_of(done.stdout, wanted)
 
 
