@@ -4,8 +4,6 @@
 
 from dataclasses import dataclass, replace
 
-import klayout.db as kdb
-
 from .. import tech
 from ..draw import routing
 from ..draw.canvas import Canvas
@@ -25,19 +23,6 @@ class Part:
     circuit: Circuit
 
 
-def place(top: Canvas, part: Part, x: float, y: float) -> None:
-    """Copy a part's cell tree into the top layout and place it.
-
-    The part's pins are drawn again in the top cell at their placed position.
-    """
-    child = top.layout.create_cell(part.name)
-    child.copy_tree(part.canvas.cell)
-    top.cell.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(tech.dbu(x), tech.dbu(y))))
-    for net, shapes in part.canvas.pins.items():
-        for metal, (x0, y0, x1, y1) in shapes:
-            top.pin(metal, net, snap(x0 + x), snap(y0 + y), snap(x1 + x), snap(y1 + y))
-
-
 def stack(name: str, parts: list[Part], ports: list[str]) -> Part:
     """Parts placed bottom to top, left aligned, and one schematic of all their devices.
 
@@ -48,7 +33,7 @@ def stack(name: str, parts: list[Part], ports: list[str]) -> Part:
     y = 0.0
     for part in parts:
         x0, y0, _, y1 = part.canvas.bbox()
-        place(top, part, snap(-x0), snap(y - y0))
+        top.adopt(part.canvas, snap(-x0), snap(y - y0))
         y = snap(y + y1 - y0 + STACK_GAP)
         for device in part.circuit.devices:
             circuit.devices.append(replace(device, name=f"{part.name}_{device.name}"))

@@ -45,6 +45,15 @@ class Canvas:
         self.text(tech.LABEL[metal], net, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
         self.pins.setdefault(net, []).append((metal, (x0, y0, x1, y1)))
 
+    def adopt(self, child: "Canvas", x: float = 0.0, y: float = 0.0) -> None:
+        """Copy a cell drawn in another layout into this one, place it, and pin its pins again here."""
+        copy = self.layout.create_cell(child.name)
+        copy.copy_tree(child.cell)
+        self.cell.insert(kdb.CellInstArray(copy.cell_index(), kdb.Trans(dbu(x), dbu(y))))
+        for net, shapes in child.pins.items():
+            for metal, (x0, y0, x1, y1) in shapes:
+                self.pin(metal, net, snap(x0 + x), snap(y0 + y), snap(x1 + x), snap(y1 + y))
+
     def place(self, child: "Canvas", x: float = 0.0, y: float = 0.0, mirror_x: bool = False) -> None:
         trans = kdb.Trans(0, mirror_x, dbu(x), dbu(y))
         self.cell.insert(kdb.CellInstArray(child.cell.cell_index(), trans))

@@ -14,8 +14,6 @@ its own p-tap ring and net.
 import math
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from .. import tech
 from ..draw.canvas import Canvas
 from ..tech import snap
@@ -237,13 +235,8 @@ def around(name: str, canvas: Canvas, circuit: Circuit, kind: str, width: float 
     top_name = f"{name}_{kind}{spec.tag()}"
 
     top = Canvas(top_name)
-    child = top.layout.create_cell(name)
-    child.copy_tree(canvas.cell)
-    top.cell.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans()))
+    top.adopt(canvas)
     draw_ring(top, spec, inner)
-    for net_name, shapes in canvas.pins.items():
-        for metal, box in shapes:
-            top.pin(metal, net_name, *box)
     tie(top, canvas.pins.get(spec.pwell if kind == "dnw" else spec.ring_net, []),
         snap(inner[2] + spec.width / 2))
 

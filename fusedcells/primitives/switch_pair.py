@@ -17,8 +17,6 @@ joined.
 
 from dataclasses import dataclass, replace
 
-import klayout.db as kdb
-
 from .. import tech
 from ..draw.canvas import Canvas
 from ..tech import device_kind, snap
@@ -124,24 +122,18 @@ def build_gate(spec: GateSpec) -> TransmissionGate:
     anchor = rows[0].canvas.pins["EN"][0][1][1]
     placed = []
     for row in rows:
-        child = top.layout.create_cell(row.name)
-        child.copy_tree(row.canvas.cell)
         left = row.canvas.bbox()[0]
         dx, dy = snap(x - left), snap(anchor - row.canvas.pins["EN"][0][1][1])
-        top.cell.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(tech.dbu(dx), tech.dbu(dy))))
+        top.adopt(row.canvas, dx, dy)
         placed.append((row, dx, dy))
         x = snap(x + row.canvas.bbox()[2] - left + ROW_GAP)
 
-    # buses joined across the gap, pins again in the top cell
+    # buses joined across the gap
     (left_row, left_dx, left_dy), (right_row, right_dx, right_dy) = placed
     for net in ("A", "Z", "EN", "ENB"):
         (_, (_, y0, lx1, y1)), = left_row.canvas.pins[net]
         (_, (rx0, _, _, _)), = right_row.canvas.pins[net]
         top.rect(tech.MET2, snap(lx1 + left_dx - 0.1), y0 + left_dy, snap(rx0 + right_dx + 0.1), y1 + left_dy)
-    for row, dx, dy in placed:
-        for net, shapes in row.canvas.pins.items():
-            for metal, (x0, y0, x1, y1) in shapes:
-                top.pin(metal, net, snap(x0 + dx), snap(y0 + dy), snap(x1 + dx), snap(y1 + dy))
 
     circuit = Circuit(name, PORTS, body="VSS")
     for row in rows:
