@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 from . import cells, views
-from .blocks import level_shifter
-from .primitives import device_row, mirror_array, rings, switch_pair
+from .blocks import fl_switch, follower, level_shifter
+from .primitives import device_row, mim, mirror_array, rings, switch_pair
 
 
 def built_cells():
@@ -19,6 +19,9 @@ def built_cells():
     built += [switch_pair.build_gate(spec) for spec in cells.GATES]
     built += [ringed_row(spec, kind) for spec, kind in cells.RINGED]
     built.append(level_shifter.build())
+    built.append(fl_switch.build())
+    built.append(follower.build())
+    built += [mim.build(spec) for spec in cells.MIMS]
     for cell in built:
         yield cell.name, cell.canvas, cell.circuit
 
@@ -30,7 +33,7 @@ def ringed_row(spec, kind: str) -> rings.Ringed:
 
 def ringed_cells() -> list[str]:
     """Cells that hold their own guard rings, for the ring rule check."""
-    return [ringed_row(spec, kind).name for spec, kind in cells.RINGED] + [level_shifter.NAME]
+    return [ringed_row(spec, kind).name for spec, kind in cells.RINGED] + [level_shifter.NAME, fl_switch.NAME, follower.NAME]
 
 
 def main(argv=None) -> int:

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from .primitives.device_row import RowSpec
+from .primitives.mim import MimSpec
 from .primitives.mirror_array import MirrorDevice, MirrorSpec
 from .primitives.switch_pair import GateSpec, SwitchSpec
 
@@ -55,4 +56,10 @@ RINGED = [
              body="VSS"), "ptap"),
     (RowSpec(kind="pfet_01v8", w=2.0, l=0.5, pattern="ABAB", fingers=2, body="VDD"), "ntap"),
     (RowSpec(kind="nfet_01v8_lvt", w=1.0, l=0.15, pattern="AB", fingers=4, body="PW"), "dnw"),
+]
+
+# MiM capacitors for the follower's Miller compensation, about 0.2 pF and 0.5 pF
+MIMS = [
+    MimSpec(w=10.0, l=10.0),
+    MimSpec(w=16.0, l=16.0),
 ]

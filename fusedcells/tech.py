@@ -65,6 +65,9 @@ VIA1 = Layer("via", 68, 44)
 MET2 = Layer("met2", 69, 20)
 VIA2 = Layer("via2", 69, 44)
 MET3 = Layer("met3", 70, 20)
+VIA3 = Layer("via3", 70, 44)
+MET4 = Layer("met4", 71, 20)
+CAPM = Layer("capm", 89, 44)
 BOUNDARY = Layer("prBoundary", 235, 4)
 
 # pin and label purposes of the routing layers
@@ -73,15 +76,17 @@ PIN = {
     "met1": Layer("met1.pin", 68, 16),
     "met2": Layer("met2.pin", 69, 16),
     "met3": Layer("met3.pin", 70, 16),
+    "met4": Layer("met4.pin", 71, 16),
 }
 LABEL = {
     "li1": Layer("li1.label", 67, 5),
     "met1": Layer("met1.label", 68, 5),
     "met2": Layer("met2.label", 69, 5),
     "met3": Layer("met3.label", 70, 5),
+    "met4": Layer("met4.label", 71, 5),
 }
 DIFF_LABEL = Layer("diff.label", 65, 6)
-METALS = {"li1": LI, "met1": MET1, "met2": MET2, "met3": MET3}
+METALS = {"li1": LI, "met1": MET1, "met2": MET2, "met3": MET3, "met4": MET4}
 
 # ----------------------------------------------------------------------------
 # Rules
@@ -170,6 +175,27 @@ M2_ENCL_VIA2_END = 0.085        # via2.5
 M3_ENCL_VIA2 = 0.065            # m3.4
 M3_WIDTH = 0.3                  # m3.1
 M3_SPACE = 0.3                  # m3.2
+M3_WIDE_SPACE = 0.4             # m3.3cd, wider than 3 um
+
+# via3 and met4
+VIA3_SIZE = 0.2                 # via3.1a
+VIA3_SPACE = 0.2                # via3.2
+M3_ENCL_VIA3 = 0.06             # via3.4
+M3_ENCL_VIA3_END = 0.09         # via3.5
+M4_ENCL_VIA3 = 0.065            # m4.3
+M4_WIDTH = 0.3                  # m4.1
+M4_SPACE = 0.3                  # m4.2
+
+# MiM capacitor, capm over a met3 bottom plate
+CAPM_WIDTH = 1.0                # capm.1
+CAPM_SIDE_MAX = 30.0            # wmax and lmax of the kit's cap_mim_m3_1 device generator
+CAPM_SPACE = 0.84               # capm.2a
+CAPM_PLATE_SPACE = 1.2          # capm.2b, between bottom plates
+M3_ENCL_CAPM = 0.14             # capm.3
+CAPM_ENCL_VIA3 = 0.14           # capm.4
+CAPM_VIA3_SPACE = 0.14          # capm.5
+CAPM_VIA2_SPACE = 0.14          # capm.8 in Magic, via2 outside the capm
+CAPM_M3_SPACE = 1.34            # capm.11 in Magic, to met3 of another net
 
 # ----------------------------------------------------------------------------
 # Devices

@@ -53,7 +53,7 @@ def write_gds(canvas: Canvas, path: Path) -> None:
 # LEF
 # ----------------------------------------------------------------------------
 
-LEF_METALS = ("li1", "met1", "met2", "met3")
+LEF_METALS = ("li1", "met1", "met2", "met3", "met4")
 
 
 def _region(canvas: Canvas, layer: tech.Layer) -> kdb.Region:

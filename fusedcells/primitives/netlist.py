@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# netlist.py : flat transistor schematic of a primitive, through Hdl21
+# netlist.py : flat device schematic of a primitive, through Hdl21
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
@@ -15,6 +15,9 @@ PRIMITIVES = {
     "nfet_01v8_lvt": sky.primitives.NMOS_1p8V_LOW,
     "pfet_01v8_lvt": sky.primitives.PMOS_1p8V_LOW,
 }
+
+# sky130_fd_pr__cap_mim_m3_1, ports p (the capm plate) and n (met3)
+MIM = sky.primitives.MIM_M3
 
 
 @dataclass
@@ -32,12 +35,22 @@ class Mos:
 
 
 @dataclass
+class MimCapacitor:
+    name: str
+    top: str
+    bottom: str
+    w: float
+    l: float
+
+
+@dataclass
 class Circuit:
-    """Ports, nets and one MOS instance per drawn finger."""
+    """Ports, nets, one MOS instance per drawn finger and one per MiM plate."""
     name: str
     ports: list[str]
     body: str = "B"
     devices: list[Mos] = field(default_factory=list)
+    capacitors: list[MimCapacitor] = field(default_factory=list)
 
     def mos(self, name, kind, d, g, s, w, l, source, drain, b=None):
         device_kind(kind)
@@ -45,10 +58,19 @@ class Circuit:
             raise ValueError(f"{self.name}: instance {name} repeats")
         self.devices.append(Mos(name, kind, d, g, s, b or self.body, w, l, source, drain))
 
+    def mim(self, name, top, bottom, w, l):
+        if any(capacitor.name == name for capacitor in self.capacitors):
+            raise ValueError(f"{self.name}: capacitor {name} repeats")
+        self.capacitors.append(MimCapacitor(name, top, bottom, w, l))
+
     def nets(self) -> list[str]:
         seen = list(self.ports)
         for device in self.devices:
             for net in (device.d, device.g, device.s, device.b):
+                if net not in seen:
+                    seen.append(net)
+        for capacitor in self.capacitors:
+            for net in (capacitor.top, capacitor.bottom):
                 if net not in seen:
                     seen.append(net)
         return seen
@@ -71,6 +93,10 @@ class Circuit:
             instance = primitive(d=signals[device.d], g=signals[device.g],
                                  s=signals[device.s], b=signals[device.b])
             module.add(instance, name=f"m_{device.name}")
+        for capacitor in self.capacitors:
+            primitive = MIM(sky.Sky130MimParams(w=capacitor.w, l=capacitor.l))
+            instance = primitive(p=signals[capacitor.top], n=signals[capacitor.bottom])
+            module.add(instance, name=f"c_{capacitor.name}")
         return module
 
 
