@@ -6,6 +6,8 @@
 .param istep = 200u
 .param ibias = 20u
 .param cdmp  = 0.5p
+.param accp  = 0
+.param acfb  = 1
 
 * DMP load of the pump: the dump sides of the four extracted switch pairs
 * (144 fF, all on, tt), the source nodes of both legs of one direction while
@@ -21,14 +23,15 @@
 vdd   vdd   0 {vdd}
 vbias vbias 0 {vdd}
 iib   vbias ib {ibias}
-vcp   cpout 0 {vcp}
+vcp   cpout 0 dc {vcp} ac {accp}
 
 * CPOUT FB DMP IB VDD VSS
 xfol cpout fb dmp ib vdd 0 follower
 
 * The loop joint is a plain short in DC and transient runs, and carries the
-* series injection of the loop-gain run.
-vfb fb dmp dc 0 ac 1
+* series injection of the loop-gain run.  vcp carries the AC of the
+* input-capacitance run.
+vfb fb dmp dc 0 ac {acfb}
 
 * DMP load, currents positive into the node
 cdmp  dmp 0 {cdmp}
@@ -46,6 +49,8 @@ let points       = 0
 let valid        = 0
 let worst        = 0
 let worst_wide   = 0
+let worst_cin    = 0
+let cin          = 0
 let result       = 0
 let wave         = 0
 let stop         = 0
@@ -56,6 +61,7 @@ let margin       = 0
 let ugf          = 0
 let found        = 0
 compose levels values 0.5 0.9 1.3
+compose inputs values 0.6 0.9 1.2
 
 * supply current, no load
 let valid = 0
@@ -142,6 +148,37 @@ end
 if valid
   echo "excursion_mv = $&worst"
 end
+
+* Input capacitance at CPOUT with the loop closed, from the AC current of
+* vcp at 100 kHz, the largest over CPOUT 0.6 V, 0.9 V and 1.2 V
+alterparam acfb = 0
+alterparam accp = 1
+let index = 0
+let valid = 1
+foreach tag 0v6 0v9 1v2
+  let level = inputs[index]
+  alterparam vcp = $&level
+  let points = 0
+  destroy all
+  reset
+  ac lin 1 100k 100k
+  let points = length(frequency)
+  if points eq 1
+    let cin = 1e15 * imag(-i(vcp)) / (2 * pi * real(frequency))
+    echo "cin_{$tag}_ff = $&cin"
+    if cin gt worst_cin
+      let worst_cin = cin
+    end
+  else
+    let valid = 0
+  end
+  let index = index + 1
+end
+if valid
+  echo "cin_ff = $&worst_cin"
+end
+alterparam accp = 0
+alterparam acfb = 1
 
 * Loop gain T = -V(DMP)/V(FB) with CPOUT at 0.9 V.  The margin is 180 degrees
 * plus the phase of T at each crossing of unity, interpolated on log f, and

@@ -22,7 +22,7 @@ FIGURES    = ["idd_ua"] + OFFSETS + EXCURSIONS
 
 # stub offsets in mV, resistances in ohm, currents in A, frequencies in Hz
 BASE = {"vdd": 1.8, "offset": 0, "offset_slope": 0, "bump": 0, "bump_at": 0.9, "bump_width": 0.005,
-        "rsource": 0.001, "rsink": 0.001, "rslope": 0, "idd": 0,
+        "rsource": 0.001, "rsink": 0.001, "rslope": 0, "idd": 0, "cin": 1e-18,
         "polarity": 1, "a0": 1000, "f1": 10e3, "f2": 20e6, "tank_gm": 0, "fr": 100e6, "q": 1, "f3": 1e15,
         "vfail": 2}
 
@@ -232,7 +232,7 @@ def test_a_known_supply_current(tmp_path):
 
 def test_a_sweep_that_stops_gives_no_offset(tmp_path):
     output = run_text(tmp_path, "stub_stuck", vfail=0.95)
-    for name in OFFSETS + ["excursion_1v3_mv", "excursion_mv"]:
+    for name in OFFSETS + ["excursion_1v3_mv", "excursion_mv", "cin_1v2_ff", "cin_ff"]:
         assert_absent(output, name)
     assert bench_output.figures_of(output, ["idd_ua", "excursion_0v5_mv", "excursion_0v9_mv", "phase_margin_deg"])
     with pytest.raises(RuntimeError, match="bench failed"):
@@ -253,3 +253,20 @@ def test_an_operating_point_that_fails_fails_the_run(tmp_path):
 def test_a_missing_cell_fails(tmp_path):
     with pytest.raises(RuntimeError, match="bench failed"):
         run_bench(tmp_path, "nokit_follower")
+
+
+# ----------------------------------------------------------------------------
+# Input capacitance
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("farads", [150e-15, 2e-12])
+def test_a_known_input_capacitance_reads_back(tmp_path, farads):
+    figures = run_bench(tmp_path, wanted=["cin_ff", "cin_0v6_ff", "cin_0v9_ff", "cin_1v2_ff"], cin=farads)
+    for name, value in figures.items():
+        assert value == pytest.approx(1e15 * farads, rel=0.01), name
+
+
+def test_the_input_capacitance_is_the_largest_of_the_three_levels(tmp_path):
+    output = run_text(tmp_path, cin=1e-12)
+    figures = bench_output.figures_of(output, ["cin_ff", "cin_0v6_ff", "cin_0v9_ff", "cin_1v2_ff"])
+    assert figures["cin_ff"] == max(figures["cin_0v6_ff"], figures["cin_0v9_ff"], figures["cin_1v2_ff"])
