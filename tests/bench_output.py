@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -47,3 +48,29 @@ def run_deck(folder: Path, name: str, text: str) -> subprocess.CompletedProcess:
     if done.returncode:
         raise RuntimeError(f"bench failed: {done.stdout[-400:]} {done.stderr[-400:]}")
     return done
+
+
+def kit_library() -> Path:
+    """The kit's combined model library; a missing kit fails the test."""
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        pytest.fail(f"{library} is missing")
+    return library
+
+
+def replaced(text: str, pattern: str, new: str, what: str, count: int = 1) -> str:
+    """Deck lines matched by pattern and rewritten, which must be exactly count lines."""
+    text, found = re.subn(pattern, new, text, flags=re.M)
+    assert found == count, f"{what}: {found} lines matched"
+    return text
+
+
+def with_stub(text: str, stub: Path, params: dict, kit: bool = False) -> str:
+    """A deck with parameters, stand-in cells and, if asked, the kit's tt models ahead of .control."""
+    if not stub.is_file():
+        pytest.fail(f"{stub} is missing")
+    line = " ".join(f"{name}={value}" for name, value in params.items())
+    models = f".lib {kit_library()} tt\n" if kit else ""
+    return text.replace(".control", f".param {line}\n.include {stub}\n{models}.control", 1)

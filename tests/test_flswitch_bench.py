@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 import bench_output
-from test_switch_bench import kit_library, oxide_capacitance
+from test_switch_bench import oxide_capacitance
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "flswitch.sp"
@@ -27,17 +27,10 @@ STEP = 0.010
 
 
 def deck(cell="stub_switch", kit=False, extra="", tfl=None, **given) -> str:
-    if not STUB.is_file():
-        pytest.fail(f"{STUB} is missing")
-    text = DECK.read_text()
-    text, count = re.subn(r"^(xsw\s.*\s)fl_switch$", rf"\g<1>{cell}", text, flags=re.M)
-    assert count == 1, "xsw"
+    text = bench_output.replaced(DECK.read_text(), r"^(xsw\s.*\s)fl_switch$", rf"\g<1>{cell}", "xsw")
     if tfl is not None:
-        text, count = re.subn(r"^\.param tfl\s*=.*$", f".param tfl   = {tfl}", text, flags=re.M)
-        assert count == 1, "tfl"
-    params = " ".join(f"{name}={value}" for name, value in {**BASE, **given}.items())
-    library = f".lib {kit_library()} tt\n" if kit else ""
-    text = text.replace(".control", f".param {params}\n.include {STUB}\n{library}.control", 1)
+        text = bench_output.replaced(text, r"^\.param tfl\s*=.*$", f".param tfl   = {tfl}", "tfl")
+    text = bench_output.with_stub(text, STUB, {**BASE, **given}, kit)
     return text.replace(".endc", f"{extra}.endc", 1)
 
 

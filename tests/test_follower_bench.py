@@ -40,16 +40,10 @@ UGF_REL       = 0.05
 
 def run_text(tmp_path, cell="stub_follower", cdmp=None, **given) -> str:
     """Everything the deck prints with CELL in place of the follower."""
-    if not STUB.is_file():
-        pytest.fail(f"{STUB} is missing")
-    text = DECK.read_text()
-    text, count = re.subn(r"^(xfol\s.*\s)follower$", rf"\g<1>{cell}", text, flags=re.M)
-    assert count == 1, "xfol"
+    text = bench_output.replaced(DECK.read_text(), r"^(xfol\s.*\s)follower$", rf"\g<1>{cell}", "xfol")
     if cdmp is not None:
-        text, count = re.subn(r"^\.param cdmp\s*=\s*\S+", f".param cdmp = {cdmp}", text, flags=re.M)
-        assert count == 1, "cdmp"
-    params = " ".join(f"{name}={value}" for name, value in {**BASE, **given}.items())
-    text = text.replace(".control", f".param {params}\n.include {STUB}\n.control", 1)
+        text = bench_output.replaced(text, r"^\.param cdmp\s*=\s*\S+", f".param cdmp = {cdmp}", "cdmp")
+    text = bench_output.with_stub(text, STUB, {**BASE, **given})
     done = bench_output.run_deck(tmp_path, "follower.sp", text)
     return done.stdout + done.stderr
 

@@ -2,7 +2,6 @@
 # test_mim.py : tests of the MiM capacitor and its bench
 # ----------------------------------------------------------------------------
 
-import os
 import re
 from pathlib import Path
 
@@ -159,23 +158,11 @@ BASE = {"cplate": "200f", "cbot": "20f", "ctop": "30f", "cplate_other": "500f", 
         "wkit": 10, "lkit": 10}
 
 
-def kit_library() -> Path:
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        pytest.fail(f"{library} is missing")
-    return library
-
-
 def run_bench(tmp_path, stubs=STUBS, kit=False, **given) -> dict:
     text = DECK.read_text()
     for tag, cell in stubs.items():
-        text, count = re.subn(rf"^(x\w+_{tag}\s.*\s)\S+$", rf"\g<1>{cell}", text, flags=re.M)
-        assert count == 2, tag
-    params = " ".join(f"{name}={value}" for name, value in {**BASE, **given}.items())
-    library = f".lib {kit_library()} tt\n" if kit else ""
-    text = text.replace(".control", f".param {params}\n.include {STUB}\n{library}.control", 1)
+        text = bench_output.replaced(text, rf"^(x\w+_{tag}\s.*\s)\S+$", rf"\g<1>{cell}", tag, count=2)
+    text = bench_output.with_stub(text, STUB, {**BASE, **given}, kit)
     done = bench_output.run_deck(tmp_path, "mim.sp", text)
     return bench_output.figures_of(done.stdout, FIGURES)
 
@@ -220,7 +207,7 @@ def test_a_missing_cell_fails(tmp_path):
 
 def kit_coefficients() -> tuple[float, float]:
     """camimc in F/um2 and cpmimc in F/um, of the typical corner."""
-    text = (kit_library().parent / "rescap" / "res_typical__cap_typical__lin.spice").read_text()
+    text = (bench_output.kit_library().parent / "rescap" / "res_typical__cap_typical__lin.spice").read_text()
     values = {}
     for name in ("camimc", "cpmimc"):
         found = re.findall(rf"(?im)^\+\s*{name}\s*=\s*(\S+)", text)

@@ -45,20 +45,13 @@ def edges_of(output: str) -> dict:
 
 
 def run_bench(tmp_path, cell="stub_shifter", reset_width=None, **given) -> dict:
-    if not STUB.is_file():
-        pytest.fail(f"{STUB} is missing")
-    text = DECK.read_text()
-    text, count = re.subn(r"^(xdut\s.*\s)level_shifter$", rf"\g<1>{cell}", text, flags=re.M)
-    assert count == 1, "xdut"
+    text = bench_output.replaced(DECK.read_text(), r"^(xdut\s.*\s)level_shifter$", rf"\g<1>{cell}", "xdut")
     for load in LOADS:
-        text, count = re.subn(rf"^({load}\s.*\s)switch_plvt_\S+$", r"\g<1>stub_load", text, flags=re.M)
-        assert count == 1, load
+        text = bench_output.replaced(text, rf"^({load}\s.*\s)switch_plvt_\S+$", r"\g<1>stub_load", load)
     if reset_width is not None:
-        text, count = re.subn(r"^let reset_width\s*=\s*\S+$", f"let reset_width = {reset_width}n",
-                              text, flags=re.M)
-        assert count == 1, "reset_width"
-    params = " ".join(f"{name}={value}" for name, value in {**BASE, **given}.items())
-    text = text.replace(".control", f".param {params}\n.include {STUB}\n.control", 1)
+        text = bench_output.replaced(text, r"^let reset_width\s*=\s*\S+$", f"let reset_width = {reset_width}n",
+                                     "reset_width")
+    text = bench_output.with_stub(text, STUB, {**BASE, **given})
     done = bench_output.run_deck(tmp_path, "shifter.sp", text)
     errors = [line for line in (done.stdout + done.stderr).splitlines()
               if re.match(r"\s*(error|warning)\b", line, re.I) and not re.match(ALLOWED, line)]

@@ -2,7 +2,6 @@
 # test_switch_bench.py : arithmetic of the switch bench on stand-in cells
 # ----------------------------------------------------------------------------
 
-import os
 import re
 from pathlib import Path
 
@@ -32,23 +31,11 @@ def figures_of(output: str, wanted=FIGURES) -> dict:
     return bench_output.figures_of(output, wanted)
 
 
-def kit_library() -> Path:
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        pytest.fail(f"{library} is missing")
-    return library
-
-
 def run_bench(tmp_path, cells=STUBS, kit=False, extra="", wanted=FIGURES, **given) -> dict:
     text = DECK.read_text()
     for tag, cell in cells.items():
-        text, count = re.subn(rf"^(x{tag}\s.*\s)\S+$", rf"\g<1>{cell}", text, flags=re.M)
-        assert count == 1, tag
-    params = " ".join(f"{name}={value}" for name, value in {**BASE, **given}.items())
-    library = f".lib {kit_library()} tt\n" if kit else ""
-    text = text.replace(".control", f".param {params}\n.include {STUB}\n{library}.control", 1)
+        text = bench_output.replaced(text, rf"^(x{tag}\s.*\s)\S+$", rf"\g<1>{cell}", tag)
+    text = bench_output.with_stub(text, STUB, {**BASE, **given}, kit)
     text = text.replace(".endc", f"{extra}.endc", 1)
     done = bench_output.run_deck(tmp_path, "switch.sp", text)
     return figures_of(done.stdout, wanted)
@@ -110,7 +97,7 @@ def test_just_past_a_round_charge(tmp_path):
 
 def oxide_capacitance() -> float:
     """epsrox * epsilon_0 / toxe of the nfet_01v8_lvt model, the same in each of its bins, in F/m2."""
-    models = kit_library().parent / "continuous" / "models_fet.spice"
+    models = bench_output.kit_library().parent / "continuous" / "models_fet.spice"
     values = set()
     for block in re.split(r"(?im)^\.model ", models.read_text())[1:]:
         if block.lower().startswith("nlowvt_model."):
