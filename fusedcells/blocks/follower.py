@@ -9,12 +9,12 @@ pfet_01v8_lvt source M6 onto DMP.  The sink M7 is a copy of the IB diode
 for DC, and its gate G7 is also coupled from N1 by CB, so that M7 pulls
 harder while M6 lets go.  Without it the source must swing elevenfold when
 200 uA reverses through DMP.  G7 takes its DC level from IB through two
-long nfets held on by VDD, which act as a resistor of a few hundred kohm.
+long nfets held on by VDD, which act as a resistor of about 100 kohm.
 
 FB is the inverting input, joined to DMP by the block at the cell's edge,
 so that a bench can break the loop there.
 
-The NMOS rows sit in a p-tap ring to VSS and the PMOS rows in an n-tap
+The NMOS rows sit in two p-tap rings to VSS and the PMOS rows in an n-tap
 ring to VDD.  Each MiM capacitor covers one ringed group whole, so that
 no capm edge crosses a device, and its bus strip lies in the gap below.
 """
@@ -28,16 +28,12 @@ from ..primitives.device_row import RowSpec
 from ..primitives.netlist import Circuit
 from ..tech import snap
 from . import compose
+from .level_shifter import both
 
 NAME = "follower"
 PORTS = ["CPOUT", "FB", "DMP", "IB", "VDD", "VSS"]
 ROUTED = ["CPOUT", "FB", "DMP", "IB", "TAIL", "N1", "N2", "G7", "VDD"]
 PINNED = ("CPOUT", "FB", "DMP", "IB")
-
-
-def both(net: str) -> tuple:
-    """The same net for devices A and B, which are then one device in halves."""
-    return (("A", net), ("B", net))
 
 
 # ----------------------------------------------------------------------------
