@@ -58,7 +58,7 @@ RINGED = [
     (RowSpec(kind="nfet_01v8_lvt", w=1.0, l=0.15, pattern="AB", fingers=4, body="PW"), "dnw"),
 ]
 
-# MiM capacitors for the follower's Miller compensation, about 0.2 pF and 0.5 pF
+# MiM capacitors alone, about 0.2 pF and 0.5 pF
 MIMS = [
     MimSpec(w=10.0, l=10.0),
     MimSpec(w=16.0, l=16.0),
