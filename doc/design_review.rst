@@ -65,10 +65,14 @@ The findings are listed in the following table.
      - Settling is counted through the exit. DMP follows CPOUT through a
        unity-gain follower, the transmission gate is charge compensated
        and FL edges are slowed. Records run at least 10 us past the exit.
-     - Not yet (build steps 4 and 7): the settle bench on the extracted
-       block at every corner, an analyzer case with a 23 ppm step after the
-       exit, and charge per pulse against I times t at CPOUT 0.65 V and
-       1.15 V. Findings R5.1 to R5.3 below add to this one.
+     - In part. The follower and the compensated fast-lock switch are
+       signed off as cells of the block with their rows (follower_offset,
+       follower_offset_mc, follower_offset_wide, follower_excursion,
+       follower_phase_margin, flswitch_ron and flswitch_q_exit). Not yet
+       (build steps 4 and 7): the settle bench on the extracted block at
+       every corner, an analyzer case with a 23 ppm step after the exit,
+       and charge per pulse against I times t at CPOUT 0.65 V and 1.15 V.
+       Findings R5.1 to R5.3 below add to this one.
    * - DR4
      - The planned runs take about 81 minutes on 2 cores, over the
        60 minute CI budget.
@@ -195,8 +199,10 @@ The cases are listed in the following table.
      - The follower holds DMP within 4 mV of CPOUT at the settled voltage,
        random offset included, and the net charge per cycle is budgeted at
        0.4 fC. Both are checked on the pump schematic before layout.
-     - Not yet (build step 4): the follower offset and the net charge per
-       cycle on the schematic, over mismatch.
+     - In part. follower_offset holds DMP - CPOUT within 4 mV from 0.6 V
+       to 1.2 V at every corner on the extracted follower, and
+       follower_offset_mc on 20 samples at tt, ss and ff. Not yet (build
+       step 4): the net charge per cycle on the pump schematic.
 
 3. Review of the plan change after the first arrays
 ===================================================
@@ -247,9 +253,10 @@ parts that its test names.
        capacitance scales with its current. The follower limit is checked
        again against the extracted node capacitance. The exit charge
        budget is 7 fC, of which 3.5 fC is for the transmission gate.
-     - Not yet (build steps 4 and 5): the charge bench (q_cycle_fc in both
-       modes and q_exit_fc) on the schematic and on the extracted block,
-       and the flswitch row of q_exit_fc at 3.5 fC or less.
+     - In part. flswitch_q_exit holds the fast-lock switch's exit charge
+       to 3.5 fC or less at every corner on the extracted cell. Not yet
+       (build steps 4 and 5): the charge bench (q_cycle_fc in both modes
+       and q_exit_fc) on the schematic and on the extracted block.
    * - DR12
      - Exits at both ends of the FL_L window make 9 settle runs. Settle on
        the 20 mismatch samples of R5.1 would take 46 to 74 minutes on

@@ -397,12 +397,41 @@ gates) have no ring of their own and fail the check alone; they are checked
 inside the sub-block that rings them. The cases in tests/test_ring_check.py
 draw their layouts at test time from tests/cases.
 
-5. Sign-off
+5. MiM capacitors
+=================
+
+A MiM capacitor (mim) is the kit's sky130_fd_pr__cap_mim_m3_1, a capm plate
+over a met3 bottom plate with a via3 array up to a met4 top plate. The
+capm plate is w by l um, between 1 um (capm.1) and 30 um a side, which is
+the largest that the kit's own device generator draws. The top plate comes
+down past the capm to a met3 island 1.4 um from it (capm.11) and from there
+through via2 to a met2 bus. The bottom plate has its own via2 row to a
+second met2 bus. Both buses run the full width of the cell along its lower
+edge, so a parent can extend them sideways. Nothing is drawn below met2,
+so a capacitor can be placed over device rows. Its capm must then cover
+whole rings, because the kit's rule capm.10 keeps a capm edge from crossing
+a well, a diffusion, poly, li1 or met1, and the decks that ``signoff`` runs
+do not check that rule.
+
+The cell's name carries the plate (mim_w16l16). A parent that names the
+plates after its own nets gets a cell named after them as well
+(mim_w29p05l29p3_n1_dmp). The bottom plate carries about 3 fF to 6 fF to the
+substrate at these sizes, so it goes on the node that minds it least.
+
+The bench mim measures the plate capacitance from the AC current at 1 MHz
+with the bottom plate held, and the bottom plate's own capacitance with
+both plates driven together. Their rows are stretch rows. The kit's model
+is 2.0 fF/um2 over the plate grown by 0.15 um plus 0.19 fF/um of
+perimeter, and the extracted cells read about 5% above it, because Magic
+also counts the met4 over the met3 where the capm shields it.
+
+6. Sign-off
 ===========
 
 ``signoff/primitives.toml`` holds the two pump arrays, a plain two-device
 mirror without cascodes, the four device rows, the four switch pairs, the
-two transmission gates and the three rows in rings. Each cell passes DRC in
+two transmission gates, the three rows in rings and two MiM capacitors.
+Each cell passes DRC in
 both decks, LVS, extraction with wire resistance and the LEF check, and the
 committed netlists and LEF are held equal to the rebuilt ones. The rows
 mirror_ratio and mirror_sigma are measured on the extracted arrays, and the

@@ -9,7 +9,8 @@ and `signoff run signoff/fastlock_cp.toml`:
     .venv/bin/python doc/tables.py
 
 It writes doc/primitives_tables.rst, doc/switch_tables.rst,
-doc/ring_tables.rst and doc/level_shifter_tables.rst.
+doc/ring_tables.rst, doc/level_shifter_tables.rst and
+doc/fastlock_cp_tables.rst.
 """
 
 import csv
@@ -159,23 +160,24 @@ def ring_tables(sha: str) -> list[str]:
 # Level shifter
 # ----------------------------------------------------------------------------
 
-SHIFTER_REPORT = Path("build/signoff/fastlock_cp/report.json")
-SHIFTER_VALUES = Path("build/signoff/fastlock_cp/spec/values.csv")
+BLOCK_REPORT = Path("build/signoff/fastlock_cp/report.json")
+BLOCK_VALUES = Path("build/signoff/fastlock_cp/spec/values.csv")
 
 
-def shifter_tables(sha: str) -> list[str]:
-    if not SHIFTER_REPORT.is_file() or not SHIFTER_VALUES.is_file():
-        raise SystemExit(f"no sign-off report at {SHIFTER_REPORT}; run signoff run signoff/fastlock_cp.toml first")
-    report = json.loads(SHIFTER_REPORT.read_text())
-    with SHIFTER_VALUES.open() as handle:
-        values = [row for row in csv.DictReader(handle) if row["row"].startswith("shifter_")]
+def block_tables(sha: str, name: str, cells: list[str], prefixes: tuple[str, ...]) -> list[str]:
+    """The project rows of some cells of the block, one line per condition."""
+    if not BLOCK_REPORT.is_file() or not BLOCK_VALUES.is_file():
+        raise SystemExit(f"no sign-off report at {BLOCK_REPORT}; run signoff run signoff/fastlock_cp.toml first")
+    report = json.loads(BLOCK_REPORT.read_text())
+    with BLOCK_VALUES.open() as handle:
+        values = [row for row in csv.DictReader(handle) if row["row"].startswith(prefixes)]
     if not values:
-        raise SystemExit(f"{SHIFTER_VALUES} holds no shifter row")
-    area = figure(report["figures"], "level_shifter.area_um2")
-    lines = header("level_shifter_tables.rst", f"{SHIFTER_REPORT} and {SHIFTER_VALUES}") + [
+        raise SystemExit(f"{BLOCK_VALUES} holds no row starting with {', '.join(prefixes)}")
+    areas = ", ".join(f"{cell} {figure(report['figures'], f'{cell}.area_um2'):.0f} um2" for cell in cells)
+    lines = header(name, f"{BLOCK_REPORT} and {BLOCK_VALUES}") + [
         f"These figures come from ``signoff run signoff/fastlock_cp.toml`` at commit {sha}, "
-        f"report {SHIFTER_REPORT}, verdict {report['verdict']}. The cell's area from LVS is {area:.0f} um2.", "",
-        "The shifter rows are given in the following table, measured on the extracted cell.", ""]
+        f"report {BLOCK_REPORT}, verdict {report['verdict']}. The area from LVS is {areas}.", "",
+        "The rows are given in the following table, measured on the extracted cells.", ""]
     # one line for the samples of a row at one condition, with their range
     merged: dict[tuple[str, str], list] = {}
     for row in values:
@@ -185,13 +187,13 @@ def shifter_tables(sha: str) -> list[str]:
             merged[key] = [row, []]
         merged[key][1].append(float(row["value"]))
     rows = []
-    for (name, where), (first, numbers) in merged.items():
+    for (row_name, where), (first, numbers) in merged.items():
         if len(numbers) == 1:
             value = f"{numbers[0]:.3g}"
         else:
             where = f"{where}, {len(numbers)} samples"
             value = f"{min(numbers):.3g} to {max(numbers):.3g}"
-        rows.append([name, where, value, first["unit"], first["netlist"]])
+        rows.append([row_name, where, value, first["unit"], first["netlist"]])
     return lines + table(["Row", "Where", "Value", "Unit", "Netlist"], rows)
 
 
@@ -208,7 +210,9 @@ def main() -> int:
         "primitives_tables.rst": mirror_tables(report, values, run),
         "switch_tables.rst": switch_tables(values, run),
         "ring_tables.rst": ring_tables(sha),
-        "level_shifter_tables.rst": shifter_tables(sha),
+        "level_shifter_tables.rst": block_tables(sha, "level_shifter_tables.rst", ["level_shifter"], ("shifter_",)),
+        "fastlock_cp_tables.rst": block_tables(sha, "fastlock_cp_tables.rst", ["follower", "fl_switch"],
+                                               ("follower_", "flswitch_")),
     }
     for name, lines in outputs.items():
         (DOC / name).write_text("\n".join(lines))

@@ -1,0 +1,301 @@
+..
+   fastlock_cp.rst : datasheet of the fast-lock charge pump
+
+==========================================
+fusedcells fast-lock charge pump (SKY130)
+==========================================
+
+1. Design
+=========
+
+The block fastlock_cp is the charge pump of a fractional-N synthesizer with
+a fast-lock mode. In normal mode each direction sources or sinks 50 uA. In
+fast lock a speed-up leg of 150 uA joins each normal leg, so the pump
+current is four times larger, and a transmission gate between CPOUT and RZ
+puts the external resistor RFL in parallel with the loop filter's zero
+resistor, which halves it. The loop bandwidth then doubles and the phase
+margin is kept. The loop filter is outside the block.
+
+Every leg steers its current either to CPOUT or to the dump node DMP, so the
+current sources never turn off. A unity-gain follower holds DMP at CPOUT,
+so the drain of each source sees the same voltage in both switch states and
+no charge is shared when a leg switches. The speed-up legs have their own
+switch pairs, which stay steered to DMP while FL is low.
+
+The block is drawn from the library's primitives. It contains the N and P
+mirror arrays with their cascode bias, four switch pairs, three level
+shifters from the 0.9 V logic domain, the follower and the fast-lock
+resistor switch. Its signal flow is shown below.
+
+::
+
+    UP_L, DN_L, FL_L (VDDL) --> level shifters --> UP/UPB, DN/DNB, FL/FLB (VDD)
+    IREF 10 uA --> N reference --> N mirror array --> DN legs (50 uA, 150 uA)
+                               \-> P feed 50 uA --> P mirror array --> UP legs (50 uA, 150 uA)
+    each leg --> its switch pair --> CPOUT or DMP
+    CPOUT --> follower --> DMP
+    CPOUT --[fl_switch]-- RZ
+
+The level shifter has its own datasheet. Sections 3 and 4 describe the
+follower and the fast-lock resistor switch, which are signed off as cells
+of the block. The block's schematic and layout are not drawn yet, so no
+figure of the whole pump is given here.
+
+2. Pins
+=======
+
+The pins of fastlock_cp are given in the following table. Every pin is
+labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - VDD
+     - supply
+     - 1.8 V
+     - pump and shifter output supply
+   * - VDDL
+     - supply
+     - 0.9 V
+     - logic domain of UP_L, DN_L and FL_L
+   * - VSS
+     - ground
+     -
+     - common ground and substrate
+   * - IREF
+     - input
+     -
+     - 10 uA reference current, sunk by the block
+   * - UP_L
+     - input
+     - VDDL
+     - charge request from the PFD
+   * - DN_L
+     - input
+     - VDDL
+     - discharge request from the PFD
+   * - FL_L
+     - input
+     - VDDL
+     - fast-lock active
+   * - CPOUT
+     - output
+     - VDD
+     - pump output to the loop filter
+   * - RZ
+     - analog
+     - VDD
+     - switched end of the fast-lock resistor path
+
+3. Dump-node follower
+=====================
+
+The follower (cell follower) is a two-stage Miller amplifier connected as a
+unity-gain buffer from CPOUT to DMP. An nfet_01v8_lvt pair, M1 on CPOUT and
+M2 on the inverting input FB, works into a pfet_01v8_lvt mirror, M3 and M4.
+Its output N1 drives the pfet_01v8_lvt source M6 onto DMP, and the nfet_01v8
+sink M7 holds DMP from below. The block joins FB to DMP at the cell's edge,
+so a bench can break the loop there.
+
+A class-A output would need M6 to swing its current elevenfold when 200 uA
+reverses through DMP, and in an exploratory schematic run (not kept) that
+put DMP 230 mV off CPOUT. The
+sink's gate G7 is therefore also coupled from N1 by the capacitor CB, so M7
+pulls harder while M6 lets go. G7 takes its DC level from the IB diode
+through two long nfets held on by VDD, about 100 kohm, and M7 then copies
+the diode at DC. The time constant of G7 is about 0.2 us, well beyond the
+30 ns of the step. CC (Miller) and CB are MiM capacitors, each the plate
+that covers one ringed group of the cell whole, so no capm edge crosses a
+device. CC is the plate of the pair's group and that of the bias group in
+parallel, about 2.6 pF, and CB is the plate of the PMOS group, about 1.4 pF,
+from the kit's model.
+
+The IB diode D, the tail T and the sink M7 share one row and one source
+bus. In a first layout (not kept) the diode sat in a row of its own, and
+an extraction with wire resistance then gave 12% less sink current than the
+schematic, from the drop along VSS between the two rows.
+
+The pins are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CPOUT
+     - input
+     - non-inverting input, the pump output
+   * - FB
+     - input
+     - inverting input, joined to DMP by the block
+   * - DMP
+     - output
+     - dump node
+   * - IB
+     - input
+     - 20 uA bias current, sunk by the cell, from the block's P mirror
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+The devices are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Fingers x W/L (um)
+     - Nets (drain, gate, source)
+   * - M1, M2 input pair, each
+     - nfet_01v8_lvt
+     - 4 x 9 / 4, two rows AB over BA
+     - N1, CPOUT, TAIL and N2, FB, TAIL
+   * - M3, M4 mirror, each
+     - pfet_01v8_lvt
+     - 4 x 5 / 3, two rows AB over BA
+     - N2, N2, VDD and N1, N2, VDD
+   * - M6 source
+     - pfet_01v8_lvt
+     - 8 x 5 / 0.35
+     - DMP, N1, VDD
+   * - M7 sink
+     - nfet_01v8
+     - 28 x 2 / 0.5
+     - DMP, G7, VSS
+   * - D diode and T tail
+     - nfet_01v8
+     - 2 x 2 / 0.5 each
+     - IB, IB, VSS and TAIL, IB, VSS
+   * - G7 resistor
+     - nfet_01v8, two in series
+     - 2 x 0.42 / 4 each
+     - IB to G7, gates on VDD
+   * - CC
+     - cap_mim_m3_1
+     - 29.05 x 29.3 and 29.89 x 13.745 plates
+     - N1 (top), DMP (bottom)
+   * - CB
+     - cap_mim_m3_1
+     - 23.4 x 29.2 plate
+     - G7 (top), N1 (bottom)
+
+The input pair's size is set by the offset. In exploratory schematic runs
+(not kept) a pair of 40/2 um gave a worst of 3.7 mV over 20 samples at ff,
+and a pair of 40/4 um 3.0 mV. The kit's models carry threshold mismatch
+only.
+
+The follower's figures assume 0.5 pF on DMP, which is the dump side of the
+four extracted switch pairs (144 fF with all of them on), the source nodes
+of one direction's two legs while they dump (about 235 fF, design review
+DR11) and about 100 fF of wiring. The bench also prints the input
+capacitance at CPOUT, from the AC current at 100 kHz with the loop closed,
+which is largest at 0.6 V, where the tail leaves saturation (row
+follower_input_capacitance in section 5). The 4 mV limit keeps
+the net charge per cycle at 0.4 fC or less for 100 fF on the two normal-leg
+source nodes, as architecture section 1.3 budgets it. The node capacitance
+of the built block is taken again when the block is extracted.
+
+The bench follower sweeps CPOUT from 0.5 V to 1.3 V in 10 mV steps, once
+with 10 uA pushed into DMP and once with it pulled out, and prints the
+signed worst of DMP - CPOUT over 0.6 V to 1.2 V (offset_mv) and over the
+whole sweep (offset_wide_mv). It pulls 200 uA from DMP for 15 ns and then
+pushes it in for 15 ns, with 100 ps edges, at CPOUT 0.5 V, 0.9 V and 1.3 V,
+and prints the peak of DMP - CPOUT (excursion_mv). It breaks the loop at FB
+with a series AC source and prints the phase margin of the loop gain
+-V(DMP)/V(FB), and it prints the input capacitance and the supply current
+besides IB.
+
+The follower is extracted with capacitance only for its rows. An extraction
+with wire resistance holds about 8,700 resistors, most of them in the tap
+rings, and the bench then runs five times longer without its DC sweeps and
+far longer with them. The two netlists of the committed cell were run once
+each at ss, with the kit's ss models and the bench without its DC sweeps.
+The rc netlist read the excursion 6% higher (77.6 mV against 73.0 mV), the
+phase margin at 69.6 deg against 69.8 deg and the supply current at
+302.7 uA against 302.8 uA. The DC offset was not compared with wire
+resistance.
+
+4. Fast-lock resistor switch
+============================
+
+The fast-lock resistor switch (cell fl_switch) is the charge-compensated
+transmission gate of the library, with its own FL and FLB inputs. An
+nfet_01v8_lvt of 4 x 4 / 0.15 um gated by FL and a pfet_01v8_lvt of
+12 x 4 / 0.35 um gated by FLB join CPOUT to RZ. Each has half-size dummies
+on the CPOUT side and on the RZ side, driven in antiphase, which take up
+the channel charge at turn-off. The pfet sets the worst on-resistance, near
+0.9 V at ss, so it is three times as wide as the nfet. The nfet row sits in
+a p-tap ring to VSS and the pfet row in an n-tap ring to VDD, and the four
+signal nets run on met1 trunks to the right of the rings.
+
+In each row the FL gate bus lies nearer the diffusion than the FLB bus, so
+FL couples more to CPOUT and RZ than FLB does. The trunks are ordered
+CPOUT, RZ, FLB, FL, and the FLB trunk runs on beside the whole RZ trunk,
+which balances the two couplings to within a few tenths of a femtocoulomb.
+
+The pins are CPOUT, RZ, FL, FLB, VDD and VSS. The on-resistance is in series
+with RFL (25.1 kohm), so it is held to 500 ohm (2% of RFL) or less from
+0.5 V to 1.3 V at every corner. The exit charge, the charge that flows into
+CPOUT plus the charge into RZ when FL falls and FLB rises, is held to 3.5 fC
+in magnitude, which is the gate's share of the 7 fC exit budget.
+
+The bench flswitch measures the on-resistance with a 10 mV step across the
+switch at CPOUT 0.5 V to 1.3 V in 0.1 V steps and prints the largest. For
+the exit charge, CPOUT and RZ are held at one level, FL and FLB ramp
+together over 2 ns (the slowed edge of the block), and the current into
+each node is integrated from before the edge to 8 ns. It prints the signed
+worst sum over 0.5 V, 0.9 V and 1.3 V. With both nodes at one level the
+channel charges of the main devices and their dummies cancel whatever the
+edge speed, so what is left is the coupling of the wiring.
+
+5. Measured figures
+===================
+
+.. include:: fastlock_cp_tables.rst
+
+The areas are set against the plan's shares (architecture section 1.7) in
+the following table. The follower with its three rings and the trunk
+column takes 2,940 um2 against a share of 1,300 um2 that must also hold the
+cascode bias. Its input pair and mirror are sized for the offset, and its
+two MiM capacitors lie over the rings, where they add only the bus strip
+below each plate. The switch takes 453 um2 of the 600 um2 share that must
+also hold the four switch pairs (59 um2 and 142 um2 each for the UP pairs)
+and the speed-up gate switches, so that share is exceeded too. The block
+layout must win area back or take it from another part's share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area with rings (um2)
+     - Share (um2)
+     - Share holds
+   * - follower
+     - 2,940
+     - 1,300
+     - follower and cascode bias
+   * - fl_switch
+     - 453
+     - 600
+     - switch pairs, gate switches and transmission gate
+
+6. Layout
+=========
+
+The follower is shown below, from the built GDS. The P group with the
+mirror and the source M6 is at the top, the bias group with the G7 resistor
+and the sink row in the middle, and the input pair at the bottom. Each
+group's MiM plate (outlined) covers its ring, and the internal nets run on
+met1 trunks at the right.
+
+.. image:: img/follower.png
+
+The fast-lock resistor switch is shown below.
+
+.. image:: img/fl_switch.png

@@ -28,8 +28,8 @@ The process kit is sky130A under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS`
 |---|---|
 | fusedcells/tech.py | sky130A layers, design rules and grid |
 | fusedcells/draw/ | diffusion stripes, contacts, vias, buses, pins and labels |
-| fusedcells/primitives/ | device_row, mirror_array, switch_pair, the guard rings and the common-centroid placer |
-| fusedcells/blocks/ | the pump's sub-blocks (the level shifter) and the helpers that stack and route them |
+| fusedcells/primitives/ | device_row, mirror_array, switch_pair, the guard rings, the MiM capacitor and the common-centroid placer |
+| fusedcells/blocks/ | the pump's sub-blocks (level shifter, dump-node follower, fast-lock resistor switch) and the helpers that stack and route them |
 | fusedcells/checks/ | the guard-ring rule check, `python -m fusedcells.checks.ring GDS CELL...` |
 | fusedcells/cells.py | the cells that are signed off, with their sizes |
 | fusedcells/views.py | netlist, GDS and LEF writers |
@@ -48,4 +48,4 @@ The process kit is sky130A under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS`
 
 After a generator changes, copy the rebuilt views into the repository (`cp build/netlists/*.spice netlists/` and `cp build/lef/*.lef lef/`), because sign-off compares them. GDS, extraction output and waveforms are never committed.
 
-The datasheet tables in doc/ are written by `.venv/bin/python doc/tables.py` from the last `signoff run signoff/primitives.toml` on committed sources, and the layout pictures in doc/img/ by `.venv/bin/python doc/render.py CELL...` from the built GDS.
+The datasheet tables in doc/ are written by `.venv/bin/python doc/tables.py` from the last `signoff run signoff/primitives.toml` and `signoff run signoff/fastlock_cp.toml` on committed sources, and the layout pictures in doc/img/ by `.venv/bin/python doc/render.py CELL...` from the built GDS.
