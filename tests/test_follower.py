@@ -2,12 +2,12 @@
 # test_follower.py : tests of the follower and FL switch generators
 # ----------------------------------------------------------------------------
 
+import klayout.db as kdb
 import pytest
 
-from fusedcells import tech
+from fusedcells import tech, views
 from fusedcells.blocks import fl_switch, follower
 from fusedcells.checks import ring as ring_check
-from fusedcells import views
 
 
 @pytest.fixture(scope="module")
@@ -92,9 +92,6 @@ def test_every_plate_is_within_the_kit_generator_limit(cell):
 def region(cell, layer):
     index = cell.canvas.layout.layer(layer.layer, layer.datatype)
     return kdb.Region(cell.canvas.cell.begin_shapes_rec(index))
-
-
-kdb = pytest.importorskip("klayout.db")
 
 
 @pytest.mark.parametrize("layer", [tech.NWELL, tech.DIFF, tech.TAP, tech.POLY, tech.LI, tech.MET1])

@@ -22,7 +22,7 @@ FIGURES    = ["idd_ua"] + OFFSETS + EXCURSIONS
 
 # stub offsets in mV, resistances in ohm, currents in A, frequencies in Hz
 BASE = {"vdd": 1.8, "offset": 0, "offset_slope": 0, "bump": 0, "bump_at": 0.9, "bump_width": 0.005,
-        "rsource": 0.001, "rsink": 0.001, "rslope": 0, "idd": 0, "cin": 1e-18,
+        "rsource": 0.001, "rsink": 0.001, "rslope": 0, "idd": 0, "cin": 1e-18, "cin_slope": 0,
         "polarity": 1, "a0": 1000, "f1": 10e3, "f2": 20e6, "tank_gm": 0, "fr": 100e6, "q": 1, "f3": 1e15,
         "vfail": 2}
 
@@ -249,9 +249,7 @@ def test_a_missing_cell_fails(tmp_path):
         run_bench(tmp_path, "nokit_follower")
 
 
-# ----------------------------------------------------------------------------
-# Input capacitance
-# ----------------------------------------------------------------------------
+# input capacitance
 
 @pytest.mark.parametrize("farads", [150e-15, 2e-12])
 def test_a_known_input_capacitance_reads_back(tmp_path, farads):
@@ -260,7 +258,12 @@ def test_a_known_input_capacitance_reads_back(tmp_path, farads):
         assert value == pytest.approx(1e15 * farads, rel=0.01), name
 
 
-def test_the_input_capacitance_is_the_largest_of_the_three_levels(tmp_path):
-    output = run_text(tmp_path, cin=1e-12)
-    figures = bench_output.figures_of(output, ["cin_ff", "cin_0v6_ff", "cin_0v9_ff", "cin_1v2_ff"])
-    assert figures["cin_ff"] == max(figures["cin_0v6_ff"], figures["cin_0v9_ff"], figures["cin_1v2_ff"])
+# the stub's capacitance moves with CPOUT, so the largest sits at one end
+@pytest.mark.parametrize("slope, tag", [(1.0, "1v2"), (-1.0, "0v6")], ids=["largest_high", "largest_low"])
+def test_the_input_capacitance_is_the_largest_of_the_three_levels(tmp_path, slope, tag):
+    names = ["cin_ff", "cin_0v6_ff", "cin_0v9_ff", "cin_1v2_ff"]
+    figures = run_bench(tmp_path, wanted=names, cin=1e-12, cin_slope=slope)
+    level = {"0v6": 0.6, "1v2": 1.2}[tag]
+    assert figures["cin_ff"] == pytest.approx(1e3 * (1 + slope * (level - 0.9)), rel=0.01)
+    assert figures["cin_ff"] == figures[f"cin_{tag}_ff"]
+    assert figures["cin_0v9_ff"] == pytest.approx(1e3, rel=0.01)

@@ -15,11 +15,9 @@ STUB = ROOT / "tests" / "cases" / "mirror_stub.sp"
 
 
 def run_bench(tmp_path, errors: dict, n_cell="stub_n", p_cell="stub_p") -> dict:
-    text = DECK.read_text()
-    text = re.sub(r"(^xn .*?)mirror_n_\S+", rf"\g<1>{n_cell}", text, flags=re.M)
-    text = re.sub(r"(^xp .*?)mirror_p_\S+", rf"\g<1>{p_cell}", text, flags=re.M)
-    params = " ".join(f"{name}={value}" for name, value in errors.items())
-    text = text.replace(".control", f".param vdd=1.8 {params}\n.include {STUB}\n.control", 1)
+    text = bench_output.replaced(DECK.read_text(), r"(^xn .*?)mirror_n_\S+", rf"\g<1>{n_cell}", "xn")
+    text = bench_output.replaced(text, r"(^xp .*?)mirror_p_\S+", rf"\g<1>{p_cell}", "xp")
+    text = bench_output.with_stub(text, STUB, {"vdd": 1.8, **errors})
     done = bench_output.run_deck(tmp_path, "mirror.sp", text)
     figures = {}
     for line in done.stdout.splitlines():

@@ -14,7 +14,7 @@ bout    target DMP i = v(target, DMP) / (({rsink} + ({rsource} - {rsink}) * u(v(
 + * (1 + {rslope} * (v(CPOUT) - 0.9)))
 rib     IB  VSS 50k
 isupply VDD VSS {idd}
-ccpout  CPOUT VSS {cin}
+ccpout  CPOUT VSS {cin * (1 + cin_slope * (vcp - 0.9))}
 .ends
 
 * Amplifier from CPOUT and FB to an ideal DMP, of gain a0 with poles at f1
