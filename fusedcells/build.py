@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import cells, views
-from .blocks import fl_switch, follower, level_shifter
+from .blocks import fastlock_cp, fl_switch, follower, level_shifter
 from .primitives import device_row, mim, mirror_array, rings, switch_pair
 
 
@@ -24,6 +24,12 @@ def built_cells():
     built += [mim.build(spec) for spec in cells.MIMS]
     for cell in built:
         yield cell.name, cell.canvas, cell.circuit
+
+
+def schematics():
+    """Blocks that have a schematic and no layout yet."""
+    block = fastlock_cp.build()
+    yield block.name, block.module
 
 
 def ringed_row(spec, kind: str) -> rings.Ringed:
@@ -57,6 +63,12 @@ def main(argv=None) -> int:
         views.write_netlist(circuit, out / "netlists" / f"{name}.spice")
         views.write_lef(canvas, circuit.ports, out / "lef" / f"{name}.lef")
         print(f"built {name}")
+    for name, module in schematics():
+        if args.list:
+            print(name)
+            continue
+        (out / "netlists" / f"{name}.spice").write_text(views.module_text(name, module))
+        print(f"built {name} (schematic)")
     return 0
 
 
