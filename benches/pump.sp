@@ -25,7 +25,8 @@
 *   {up,dn}_{n,fl}_{lo,hi}_v  the CPOUT below and above vout at which the
 *                         current has moved 1% from its value at vout,
 *                         interpolated; not printed where the sweep ends first
-* A sweep that stops short of its points gives no figure.
+* A run that stops short, or a step that is not read at its level, gives
+* no figure.
 *-----------------------------------------------------------------------------
 
 * vout and iref come from the row, since a later .param would override it

@@ -29,7 +29,7 @@ below carry the bias units and are not yet signed off in primitives.toml,
 so the block is not yet part of the build.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import hdl21 as h
 
@@ -159,7 +159,6 @@ class Schematic:
     name: str
     ports: list[str]
     module: h.Module
-    cells: list[str] = field(default_factory=list)     # every sub-cell, by name
 
 
 def _connect(module: h.Module, signals: dict, name: str, of: h.Module, ports: list[str], nets: dict) -> None:
@@ -231,4 +230,4 @@ def build(size: Sizing = SIZING, n_array=None, p_array=None) -> Schematic:
                                    "VDD": "VDD", "VSS": "VSS"})
     place("fl_gate", "fl", {"CPOUT": "CPOUT", "RZ": "RZ", "FL": "FLS", "FLB": "FLBS", "VDD": "VDD", "VSS": "VSS"})
 
-    return Schematic(NAME, list(PORTS), module, list(modules))
+    return Schematic(NAME, list(PORTS), module)
