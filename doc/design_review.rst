@@ -133,8 +133,12 @@ The findings are listed in the following table.
        references. The mirror_drain bench prints the reference mirror drain
        less the output mirror drains with the outputs at 0.9 V, on the
        schematic, and the mirror bench prints the ratio error at 0.9 V
-       after extraction. Not yet (build step 4): pump_up, pump_dn and
-       mismatch at ff on the pump schematic.
+       after extraction. On the pump schematic at ff, from
+       ``make pump-schematic`` at commit 3cc59bc, UP is 49.98 uA, DN
+       50.02 uA and the worst mismatch -0.19% on nominal devices, and the
+       mismatch over 20 samples lies from -2.14% to 1.30%. Not yet: these
+       rows in the block's sign-off configuration, which does not run the
+       schematic because its 63 pump runs do not fit CI.
    * - DR9
      - Divider edges placed only to the time step move the settling ratio
        from 0.517 to 0.683 with the maximum step, and a hard step of the
@@ -178,7 +182,9 @@ The cases are listed in the following table.
        mismatch near 1.15 V. The difference between the two is budgeted
        when the normal and speed-up legs are sized.
      - Not yet (build step 7): a project row of the settle bench on
-       mismatch samples, against the same limit.
+       mismatch samples, against the same limit. The pump schematic puts
+       the largest mode difference at 1.15 V on samples 11 and 15, up to
+       +1.27% at ff (``make pump-schematic`` at commit 3cc59bc).
    * - R5.2
      - FL_L has no timing against the PFD pulses. A timer that drops FL_L
        just after a reference edge switches the speed-up cascodes while
@@ -236,9 +242,15 @@ parts that its test names.
        The pump is sized for 3.5% or less at ss on nominal devices in both
        modes. The fast-lock mismatch is a binding row, and the mismatch and
        ratio Monte Carlo rows run at all three corners.
-     - Not yet (build steps 4 and 5): mismatch_fl and mismatch_fl_mc with
-       the other pump rows on the schematic and on the extracted block,
-       20 samples at tt, ss and ff.
+     - In part. With separate speed-up switch pairs and P fingers of
+       1.6 um, ``make pump-schematic`` at commit 3cc59bc reads a worst
+       mismatch at ss of -2.18% in both modes on nominal devices, and
+       -3.59% (normal) and -3.45% (fast lock) over 20 samples. In an
+       exploratory operating point (not kept) the N FEED cascode had
+       0.18 V of drain voltage at ss against 0.10 V for saturation. Not
+       yet: mismatch_fl and mismatch_fl_mc with the other
+       pump rows in the block's sign-off configuration (CI time) and on
+       the extracted block (build step 5).
    * - DR11
      - With shared switch pairs the two source nodes carry 16 P and 20 N
        cascode drains, and with the switches and the wiring they reach
@@ -267,7 +279,10 @@ parts that its test names.
        only on the two samples of the locked 20 where it is largest. The
        run budget (the plan, section 5.5) counts the follower, flswitch,
        charge and pump Monte Carlo runs.
-     - In place: CI prints each stage's time. Not yet (build steps 5 and
+     - In place: CI prints each stage's time. One run of the pump bench
+       on the schematic takes about 100 s on one core, so its 63 runs go
+       outside CI (``make pump-schematic``) until CI is budgeted for them.
+       Not yet (build steps 5 and
        7): ``taskset -c 0,1 make test`` timed against 45 minutes once the
        block is extracted and again with the settle runs in place.
    * - DR13
@@ -361,7 +376,11 @@ cycle-by-cycle loop model, which gave the findings below.
      - medium
      - mode_diff_pct is the difference at 1.15 V, and samples are ranked
        by its magnitude (the plan, section 5.2).
-     - Not yet (build step 7): a ranking test with unequal samples of both
+     - In part: the pump bench prints mode_diff_pct at 1.15 V with its
+       sign, and its tests on a stand-in read it in both signs. Samples 11
+       and 15 of the locked 20 rank highest at tt, ss and ff
+       (``make pump-schematic`` at commit 3cc59bc). Not yet (build step
+       7): a ranking test with unequal samples of both
        signs, in both orders.
    * - DR18
      - Taking the divider phase as the integrated VCO phase over the

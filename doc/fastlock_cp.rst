@@ -31,14 +31,15 @@ resistor switch. Its signal flow is shown below.
 
     UP_L, DN_L, FL_L (VDDL) --> level shifters --> UP/UPB, DN/DNB, FL/FLB (VDD)
     IREF 10 uA --> N reference --> N mirror array --> DN legs (50 uA, 150 uA)
-                               \-> P feed 50 uA --> P mirror array --> UP legs (50 uA, 150 uA)
+                               \-> P feed 40 uA --> P mirror array --> UP legs (50 uA, 150 uA)
     each leg --> its switch pair --> CPOUT or DMP
     CPOUT --> follower --> DMP
     CPOUT --[fl_switch]-- RZ
 
 The level shifter has its own datasheet. Sections 3 and 4 describe the
 follower and the fast-lock resistor switch, which are signed off as cells
-of the block. The block's schematic and layout are not drawn yet, so no
+of the block. Section 5 describes the block's schematic, which is drawn
+but not yet held to the pump rows. The layout is not drawn yet, so no
 figure of the whole pump is given here.
 
 2. Pins
@@ -196,7 +197,7 @@ of one direction's two legs while they dump (about 235 fF, design review
 DR11) and about 100 fF of wiring. The bench also prints the input
 capacitance at CPOUT, from the AC current at 100 kHz with the loop closed,
 which is largest at 0.6 V, where the tail leaves saturation (row
-follower_input_capacitance in section 5). The 4 mV limit keeps
+follower_input_capacitance in section 6). The 4 mV limit keeps
 the net charge per cycle at 0.4 fC or less for 100 fF on the two normal-leg
 source nodes, as architecture section 1.3 budgets it. The node capacitance
 of the built block is taken again when the block is extracted.
@@ -254,7 +255,141 @@ worst sum over 0.5 V, 0.9 V and 1.3 V. With both nodes at one level the
 channel charges of the main devices and their dummies cancel whatever the
 edge speed, so what is left is the coupling of the wiring.
 
-5. Measured figures
+5. Schematic and bias
+=====================
+
+The block's schematic is written through Hdl21 by the module
+fusedcells.blocks.fastlock_cp. It holds one instance of each part, and
+every bias is made by devices in the block from IREF alone.
+
+The arrays gain bias units (architecture section 1.5). FEED takes 40 uA
+from the P reference, so the P unit carries 10 uA like the N unit, and a
+P output can feed the follower its 20 uA. Both arrays have three rows, so
+that a device of one unit can sit at the centre. The units per device are
+given below.
+
+=============  ======  =====  =========================================
+Array          Device  Units  Use
+=============  ======  =====  =========================================
+N, 4/4 um      REF     1      low-voltage cascode reference, takes IREF
+N              FEED    4      40 uA into the P reference
+N              DN      5      DN normal leg
+N              DNSU    15     DN speed-up leg, own cascode gate
+N              BP      2      20 uA through the P cascode gate diode
+P, 6.4/1.6 um  REF     4      low-voltage cascode reference
+P              UP      5      UP normal leg
+P              UPSU    15     UP speed-up leg, own cascode gate
+P              BN      1      10 uA into the N cascode gate diode
+P              IBF     2      20 uA bias of the follower
+=============  ======  =====  =========================================
+
+The cascode gate VCN is the drain of an nfet_01v8 diode of 2/4 um fed by
+BN, and VCP the drain of a pfet_01v8 diode of 5.4/1.6 um drained by BP. The
+two diodes each take their current from the other array, so the bias has a
+second state in which no current flows, and an operating-point solver
+finds it. A start-up circuit senses VCN. While VCN is below an nfet
+threshold, a pfet of 0.42/4 um pulls the node START high and an nfet of
+0.42/1 um from VDD feeds VCN. Once the bias runs, an nfet of 1/1 um on VCN
+holds START low and the feed is off, and the pull-up draws a few
+microamperes.
+
+The speed-up cascode gates VCNSU and VCPSU are switched between VCN or VCP
+and the rail by transmission gates and pull devices driven by the slowed
+signals FLS and FLBS. FLS and FLBS come from FL and FLB through inverters
+with 1 um channels. The speed-up switch pairs take UP and FL, or DN and FL,
+through a nand and an inverter at 1.8 V. The normal pairs take the
+shifters' outputs directly.
+
+The pump bench sweeps CPOUT from 0.5 V to 1.3 V in 20 mV steps for each
+of five input states in one run. An ngspice DC sweep of this block falls
+back to gmin stepping at every point, which costs about 5 s a point on the
+schematic at tt, so the sweep is a backward-Euler transient instead. Each
+step ramps over 1 ms and holds for 1 ms, the time steps grow to the hold,
+and at the end of the hold no capacitor carries current, so the circuit
+sits at its DC operating point. In an exploratory comparison (not kept)
+the held currents at 0.5 V, 0.9 V and 1.3 V equalled those of separate
+operating points to seven digits.
+
+The schematic is built with the other views and held to its committed
+netlist, but the block's sign-off configuration does not run the pump rows
+on it. One run of the pump bench on the schematic takes about 100 s on one
+core, most of it in reading the netlist and in Newton iterations at each
+step, so the 63 runs of the pump rows would add about 50 minutes to CI on
+two cores. ``make pump-schematic`` runs them outside CI on a copy of the
+configuration with the schematic attached. The arrays with bias units are
+not yet signed off in the primitives configuration.
+
+Pump rows on the schematic
+--------------------------
+
+The figures below are from ``make pump-schematic`` at commit 3cc59bc
+(``signoff sim`` of the pump bench with the locked 20 samples at each
+corner). Every pump row is met on the schematic at every corner and
+sample.
+
+===============================  ==============  ==============  ==============
+Figure                           tt              ss              ff
+===============================  ==============  ==============  ==============
+iup_ua, nominal                  49.97           49.94           49.98
+idn_ua, nominal                  50.01           50.01           50.02
+iup_ua, 20 samples               49.06 to 50.83  49.14 to 50.69  48.92 to 50.98
+idn_ua, 20 samples               49.26 to 50.74  49.36 to 50.63  49.13 to 50.88
+ratio_up and ratio_dn, nominal   4.000           4.000           4.000
+ratio_up, 20 samples             3.978 to 4.045  3.981 to 4.040  3.974 to 4.053
+ratio_dn, 20 samples             3.985 to 4.012  3.987 to 4.010  3.983 to 4.014
+mismatch_pct, nominal (%)        -0.16           -2.18           -0.19
+mismatch_pct, 20 samples (%)     -1.83 to 1.09   -3.59 to -1.29  -2.14 to 1.30
+mismatch_fl_pct, nominal (%)     -0.16           -2.18           -0.19
+mismatch_fl_pct, 20 samples (%)  -1.67 to 1.07   -3.45 to -1.26  -1.95 to 1.29
+mode_diff_pct, 20 samples (%)    -0.58 to 1.09   -0.50 to 0.95   -0.68 to 1.27
+===============================  ==============  ==============  ==============
+
+The nominal mismatch is worst at 1.3 V at every corner, where the UP
+current falls as VDD - CPOUT shrinks. Under mismatch the worst lies at
+1.3 V or at 0.5 V. The normal and speed-up legs' units have the same
+current density and their switches the same drop, so on nominal devices
+the two modes' mismatch agrees to 0.001 points and the fast-lock ratio is
+4.000. Mismatch between the UP and UPSU units alone moves the ratio and
+mode_diff_pct.
+
+Samples 11 and 15 of the locked 20 have the largest magnitude of
+mode_diff_pct at every corner (+1.09% and +1.00% at tt, +0.95% and +0.87%
+at ss, +1.27% and +1.17% at ff). The settle bench runs on these two
+(architecture section 5.5).
+
+The headroom of each path is read from the same sweeps as the CPOUT at
+which its current has moved 1% from its value at 0.9 V. Within 0.5 V to
+1.3 V it does so only for UP at ss, both modes.
+
+======  ===============  ========================  ========================
+Corner  Path             1% point below 0.9 V      1% point above 0.9 V
+======  ===============  ========================  ========================
+tt      UP, DN, 2 modes  below 0.5 V               above 1.3 V
+ss      UP, 2 modes      below 0.5 V               1.254 V (1.252-1.255 V)
+ss      DN, 2 modes      below 0.5 V               above 1.3 V
+ff      UP, DN, 2 modes  below 0.5 V               above 1.3 V
+======  ===============  ========================  ========================
+
+The UP path is the tight one, as architecture section 1.5 estimates. In
+an exploratory operating point (not kept) at ss with CPOUT at 1.3 V,
+0.28 V remains below VDD. The UP switch drops 22 mV and the P mirror keeps
+0.24 V, 37 mV above the model's saturation voltage, so the cascode is left
+with 38 mV and the UP current is 2% low. At CPOUT 0.9 V the P reference
+node sits at 0.48 V, which leaves the N FEED cascode 0.18 V of drain
+voltage against 0.10 V for saturation. The P fingers are 1.6 um long rather than the 2.4 um of the first
+drawn array. In exploratory runs (not kept) on nominal devices at ss the
+worst normal mismatch was -3.4% at 2.4 um, -2.2% at 1.6 um and -1.8% at
+1.2 um. The shorter finger raises the P reference node and lowers the
+mirror's saturation voltage, at the cost of more spread per unit. A
+sign-off of the primitives with these arrays in a work copy (not kept)
+met mirror_ratio and DRC, LVS and extraction, but read mirror_sigma at
+1.48% against its limit of 1%. The P array set it, at 1.37% for its worst
+output, and its UP and UPSU outputs alone gave 1.01%, so the P unit must
+grow before the arrays are signed off. The same work copy needed a change
+to the array generator, since six met2 buses over the 4 um N fingers put
+the outer buses' vias past the ends of the met1 strips.
+
+6. Measured figures
 ===================
 
 .. include:: fastlock_cp_tables.rst
@@ -285,7 +420,7 @@ layout must win area back or take it from another part's share.
      - 600
      - switch pairs, gate switches and transmission gate
 
-6. Layout
+7. Layout
 =========
 
 The follower is shown below, from the built GDS. The P group with the
