@@ -199,7 +199,7 @@ if valid
   let points = expected
 end
 
-* Every figure needs all five sweeps whole, the span to hold 0.5 V to 1.3 V,
+* Every figure needs all five states read, the span to hold 0.5 V to 1.3 V,
 * and vout on a point of the sweep.
 let at = floor(0.5 + (vout - vlo) / step)
 if (vlo gt first + 1e-6) or (vhi lt last - 1e-6)
@@ -231,36 +231,29 @@ if valid
   let inside = (sweep gt first - 1e-6) * (sweep lt last + 1e-6)
 
   * mismatch in both modes: the signed value of largest magnitude, and where
-  let mm = 200 * (iup_n - idn_n) / (iup_n + idn_n) * inside
-  let worst = vecmax(mm)
-  if abs(vecmin(mm)) gt abs(worst)
-    let worst = vecmin(mm)
-  end
-  let k = 0
-  let where = -1
-  while k lt points
-    if (where lt 0) and (mm[k] eq worst) and (inside[k] gt 0)
-      let where = sweep[k]
+  let index = 0
+  foreach name mismatch mismatch_fl
+    if index eq 0
+      let mm = 200 * (iup_n - idn_n) / (iup_n + idn_n) * inside
+    else
+      let mm = 200 * (iup_f - idn_f) / (iup_f + idn_f) * inside
     end
-    let k = k + 1
-  end
-  echo "mismatch_pct = $&worst"
-  echo "mismatch_at_v = $&where"
-  let mm = 200 * (iup_f - idn_f) / (iup_f + idn_f) * inside
-  let worst = vecmax(mm)
-  if abs(vecmin(mm)) gt abs(worst)
-    let worst = vecmin(mm)
-  end
-  let k = 0
-  let where = -1
-  while k lt points
-    if (where lt 0) and (mm[k] eq worst) and (inside[k] gt 0)
-      let where = sweep[k]
+    let index = index + 1
+    let worst = vecmax(mm)
+    if abs(vecmin(mm)) gt abs(worst)
+      let worst = vecmin(mm)
     end
-    let k = k + 1
+    let k = 0
+    let where = -1
+    while k lt points
+      if (where lt 0) and (mm[k] eq worst) and (inside[k] gt 0)
+        let where = sweep[k]
+      end
+      let k = k + 1
+    end
+    echo "{$name}_pct = $&worst"
+    echo "{$name}_at_v = $&where"
   end
-  echo "mismatch_fl_pct = $&worst"
-  echo "mismatch_fl_at_v = $&where"
 
   * fast-lock less normal mismatch at 1.15 V, between its two neighbours
   let k = floor((diff_at - vlo) / step + 1e-6)

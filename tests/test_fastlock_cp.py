@@ -2,12 +2,12 @@
 # test_fastlock_cp.py : the pump schematic's pins, cells and connections
 # ----------------------------------------------------------------------------
 
-import io
 import re
 
 import hdl21 as h
 import pytest
 
+from fusedcells import views
 from fusedcells.blocks import fastlock_cp
 
 # pins of the block, architecture section 1.2
@@ -17,9 +17,7 @@ PINS = ["VDD", "VDDL", "VSS", "IREF", "UP_L", "DN_L", "FL_L", "CPOUT", "RZ"]
 @pytest.fixture(scope="module")
 def netlist() -> str:
     schematic = fastlock_cp.build()
-    buffer = io.StringIO()
-    h.netlist(schematic.module, buffer, fmt="spice")
-    return buffer.getvalue()
+    return views.module_text(schematic.name, schematic.module)
 
 
 def subcircuits(text: str) -> dict:

@@ -59,7 +59,7 @@ def run_bench(tmp_path, wanted=FIGURES, **given) -> dict:
     return checked(run_text(tmp_path, **given), wanted)
 
 
-# A sweep that aborts leaves ngspice's progress line open, so the next echo
+# A run that aborts leaves ngspice's progress line open, so the next echo
 # can start in the middle of a line.
 def printed(output: str) -> set:
     return {name for name in EVERY if re.search(rf"(?<![A-Za-z_]){name} = ", output)}
