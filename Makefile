@@ -51,8 +51,8 @@ ring-check: views
 	@$(STAGE) cells=$$($(PY) -m fusedcells.build --ringed); \
 	[ -n "$$cells" ] || { echo "ring-check: no ringed cell was built"; exit 1; }; \
 	status=0; \
-	for cell in $$cells; do \
-	  $(PY) -m fusedcells.checks.ring build/gds/$$cell.gds $$cell || status=1; \
+	for entry in $$cells; do \
+	  $(PY) -m fusedcells.checks.ring build/gds/$${entry%%=*}.gds $$entry || status=1; \
 	done; \
 	exit $$status
 

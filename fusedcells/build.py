@@ -37,19 +37,23 @@ def ringed_row(spec, kind: str) -> rings.Ringed:
     return rings.around(row.name, row.canvas, row.circuit, kind)
 
 
-def ringed_cells() -> list[str]:
-    """Cells that hold their own guard rings, for the ring rule check."""
-    return [ringed_row(spec, kind).name for spec, kind in cells.RINGED] + [level_shifter.NAME, fl_switch.NAME, follower.NAME]
+def ringed_cells() -> dict[str, str]:
+    """Cells that hold their own guard rings, each with the ring kind it is assigned."""
+    assigned = {ringed_row(spec, kind).name: kind for spec, kind in cells.RINGED}
+
+    # p-tap and n-tap rings
+    assigned.update({name: "taps" for name in (level_shifter.NAME, fl_switch.NAME, follower.NAME)})
+    return assigned
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m fusedcells.build")
     parser.add_argument("--out", default="build", help="folder for gds/, netlists/ and lef/")
     parser.add_argument("--list", action="store_true", help="print the cell names and stop")
-    parser.add_argument("--ringed", action="store_true", help="print the cells that hold guard rings and stop")
+    parser.add_argument("--ringed", action="store_true", help="print each cell that holds guard rings as CELL=KIND and stop")
     args = parser.parse_args(argv)
     if args.ringed:
-        print("\n".join(ringed_cells()))
+        print("\n".join(f"{name}={kind}" for name, kind in ringed_cells().items()))
         return 0
     out = Path(args.out)
     if not args.list:

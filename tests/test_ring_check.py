@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from fusedcells import build
 from fusedcells.checks import ring
 from fusedcells.checks.ring import RingCheckError, check
 
@@ -27,6 +28,10 @@ def draw(tmp_path: Path, script: str, layout: str, *options) -> Path:
     return getattr(module, layout)(tmp_path / f"{name}.gds", *options)
 
 
+def taps(*names: str) -> dict[str, str]:
+    return {name: "taps" for name in names}
+
+
 def counts(report: ring.Report) -> dict[str, tuple[int, int]]:
     return {instance.label: (len(instance.failures), instance.gates) for instance in report.instances}
 
@@ -40,28 +45,29 @@ def run(*arguments: str) -> subprocess.CompletedProcess:
 # Ring kinds
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("script, layout, passes", [
-    ("ring_pmos", "pmos_in_ntap", True),
-    ("ring_pmos", "pmos_in_ptap", False),
-    ("ring_nmos", "nmos_in_deep_nwell", True),
-    ("ring_nmos", "nmos_in_ptap", True),
-    ("ring_nmos", "nmos_in_ntap", False),
+@pytest.mark.parametrize("script, layout, kind, passes", [
+    ("ring_pmos", "pmos_in_ntap", "taps", True),
+    ("ring_pmos", "pmos_in_ptap", "taps", False),
+    ("ring_nmos", "nmos_in_deep_nwell", "dnw", True),
+    ("ring_nmos", "nmos_in_ptap", "taps", True),
+    ("ring_nmos", "nmos_in_ntap", "taps", False),
 ])
-def test_gate_needs_a_ring_of_its_kind(tmp_path, script, layout, passes):
-    report = check(draw(tmp_path, script, layout), ["dut"])
+def test_gate_needs_a_ring_of_its_kind(tmp_path, script, layout, kind, passes):
+    report = check(draw(tmp_path, script, layout), {"dut": kind})
     assert report.gates == 1
     assert report.passed is passes
 
 
-def test_pmos_in_ptap_names_the_missing_ring(tmp_path):
-    report = check(draw(tmp_path, "ring_pmos", "pmos_in_ptap"), ["dut"])
+def test_pmos_in_ptap_names_the_wrong_ring(tmp_path):
+    report = check(draw(tmp_path, "ring_pmos", "pmos_in_ptap"), taps("dut"))
     assert report.lines()[0] == ("ring: dut at (0.000, 0.000) in dut: PMOS gate (0.000, 0.000)-(0.150, 0.650) "
-                                 "is not inside a closed n-tap ring")
+                                 "has a closed p-tap ring innermost, where an n-tap ring is needed")
 
 
-def test_nmos_in_ntap_names_the_missing_ring(tmp_path):
-    report = check(draw(tmp_path, "ring_nmos", "nmos_in_ntap"), ["dut"])
-    assert "NMOS gate (0.000, 0.000)-(0.150, 0.650) is not inside a closed p-tap ring" in report.lines()[0]
+def test_nmos_in_ntap_names_the_wrong_ring(tmp_path):
+    report = check(draw(tmp_path, "ring_nmos", "nmos_in_ntap"), taps("dut"))
+    assert ("NMOS gate (0.000, 0.000)-(0.150, 0.650) has a closed n-tap ring innermost, "
+            "where a p-tap ring is needed") in report.lines()[0]
 
 
 def test_deep_nwell_ring_has_both_tap_rings(tmp_path):
@@ -69,8 +75,81 @@ def test_deep_nwell_ring_has_both_tap_rings(tmp_path):
     layout = kdb.Layout()
     layout.read(str(gds))
     top = ring.TopCell.of(layout.cell("dut"))
-    assert top.ptap.rings.count() == 1 and top.ntap.rings.count() == 1
-    assert top.ptap.rings.bbox().inside(top.ntap.holes.bbox())
+    assert [hole.kind for hole in top.holes] == ["p-tap", "n-tap"]
+    assert top.holes[0].ring.bbox().inside(top.holes[1].hole.bbox())
+
+
+# ----------------------------------------------------------------------------
+# Innermost ring
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("polarity, inner, outer, problem", [
+    ("n", "n", "p", "wrong_kind"),
+    ("n", "p", "n", ""),
+    ("p", "p", "n", "wrong_kind"),
+    ("p", "n", "p", ""),
+])
+def test_innermost_ring_must_be_of_its_kind(tmp_path, polarity, inner, outer, problem):
+    report = check(draw(tmp_path, "ring_nest", "nested", polarity, inner, outer), taps("dut"))
+    assert report.gates == 1
+    assert [failure.problem for failure in report.instances[0].failures] == ([problem] if problem else [])
+
+
+def test_wrong_ring_inside_names_it(tmp_path):
+    report = check(draw(tmp_path, "ring_nest", "nested", "n", "n", "p"), taps("dut"))
+    assert report.lines()[0].endswith("NMOS gate (0.000, 0.000)-(0.150, 0.650) has a closed n-tap ring innermost, "
+                                      "where a p-tap ring is needed")
+
+
+def test_ntap_ring_without_implant_on_one_side_is_open(tmp_path):
+    report = check(draw(tmp_path, "ring_nest", "pmos_in_ntap_short_implant"), taps("dut"))
+    assert [failure.problem for failure in report.instances[0].failures] == ["outside"]
+
+
+# ----------------------------------------------------------------------------
+# Deep-n-well rings
+# ----------------------------------------------------------------------------
+
+DEEP_CASES = [
+    ("clean", "dnw", ""),
+    ("ntap_slot", "dnw", "open_ntap"),
+    ("ntap_implant_missing", "dnw", "open_ntap"),
+    ("nwell_slot", "dnw", "off_edge"),
+    ("no_deep", "dnw", "no_deep"),
+    ("no_deep", "taps", ""),
+    ("clean", "taps", "deep"),
+    ("swapped", "dnw", "wrong_kind"),
+    ("deep_at_ptap_edge", "dnw", ""),
+    ("deep_pulled_in", "dnw", "deep_short"),
+]
+
+
+@pytest.mark.parametrize("layout, kind, problem", DEEP_CASES)
+def test_deep_nwell_rule(tmp_path, layout, kind, problem):
+    report = check(draw(tmp_path, "ring_deep", layout), {"dut": kind})
+    assert report.gates == 1
+    assert [failure.problem for failure in report.instances[0].failures] == ([problem] if problem else [])
+
+
+@pytest.mark.parametrize("layout, kind, message", [
+    ("ntap_slot", "dnw", "lies over deep n-well, but no closed n-tap ring surrounds its p-tap ring"),
+    ("nwell_slot", "dnw", "lies over deep n-well, but its n-tap ring is not on an n-well over the whole deep n-well edge"),
+    ("no_deep", "dnw", "has no deep n-well under it, although its cell is assigned a deep-n-well ring"),
+    ("clean", "taps", "lies over deep n-well, although its cell is assigned tap rings"),
+    ("swapped", "dnw", "has a closed n-tap ring innermost, where a p-tap ring is needed"),
+    ("deep_pulled_in", "dnw", "lies over deep n-well that does not cover its whole p-tap ring"),
+])
+def test_deep_nwell_messages(tmp_path, layout, kind, message):
+    report = check(draw(tmp_path, "ring_deep", layout), {"dut": kind})
+    assert report.lines()[0] == f"ring: dut at (0.000, 0.000) in dut: NMOS gate (0.000, 0.000)-(0.150, 0.650) {message}"
+
+
+def test_library_gives_the_ring_kind(tmp_path):
+    """A built cell named alone takes its ring kind from the library's cell list."""
+    library = build.ringed_cells()
+    deep = [name for name, kind in library.items() if kind == "dnw"]
+    assert deep and set(library.values()) <= set(ring.ASSIGNED)
+    assert ring.assignments(deep) == {name: "dnw" for name in deep}
 
 
 # ----------------------------------------------------------------------------
@@ -78,31 +157,30 @@ def test_deep_nwell_ring_has_both_tap_rings(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_closed_ring_passes(tmp_path):
-    assert check(draw(tmp_path, "ring_gap", "closed"), ["dut"]).passed
+    assert check(draw(tmp_path, "ring_gap", "closed"), taps("dut")).passed
 
 
 def test_ring_with_a_gap_fails(tmp_path):
-    report = check(draw(tmp_path, "ring_gap", "gap"), ["dut"])
+    report = check(draw(tmp_path, "ring_gap", "gap"), taps("dut"))
     assert not report.passed
     assert counts(report) == {"dut at (0.000, 0.000) in dut": (1, 1)}
 
 
 def test_gate_one_grid_step_inside_the_hole_passes(tmp_path):
-    assert check(draw(tmp_path, "ring_clearance", "one_step_clear"), ["dut"]).passed
+    assert check(draw(tmp_path, "ring_clearance", "one_step_clear"), taps("dut")).passed
 
 
 def test_gate_touching_the_ring_fails(tmp_path):
-    report = check(draw(tmp_path, "ring_clearance", "touching"), ["dut"])
+    report = check(draw(tmp_path, "ring_clearance", "touching"), taps("dut"))
     assert not report.passed
-    failure = report.instances[0].failures[0]
-    assert failure.touches_ring
-    assert report.lines()[0].endswith("NMOS gate (0.000, 0.000)-(0.150, 0.650) touches its p-tap ring")
+    assert report.instances[0].failures[0].problem == "touching"
+    assert report.lines()[0].endswith("NMOS gate (0.000, 0.000)-(0.150, 0.650) touches a closed p-tap ring")
 
 
 def test_gate_over_the_ring_fails(tmp_path):
-    report = check(draw(tmp_path, "ring_clearance", "overlapping"), ["dut"])
+    report = check(draw(tmp_path, "ring_clearance", "overlapping"), taps("dut"))
     assert not report.passed
-    assert not report.instances[0].failures[0].touches_ring
+    assert report.instances[0].failures[0].problem == "outside"
 
 
 # ----------------------------------------------------------------------------
@@ -112,7 +190,7 @@ def test_gate_over_the_ring_fails(tmp_path):
 @pytest.mark.parametrize("placement", [("row_a", "row_b"), ("row_b", "row_a")])
 @pytest.mark.parametrize("arguments", [["row_a", "row_b"], ["row_b", "row_a"]])
 def test_each_instance_has_its_own_count(tmp_path, placement, arguments):
-    report = check(draw(tmp_path, "ring_two_rows", "two_rows", placement), arguments)
+    report = check(draw(tmp_path, "ring_two_rows", "two_rows", placement), taps(*arguments))
     assert counts(report) == {
         "row_a at (0.000, 0.000) in top": (3, 4),
         "row_b at (0.000, 10.000) in top": (1, 3),
@@ -125,23 +203,23 @@ def test_each_instance_has_its_own_count(tmp_path, placement, arguments):
         "is not inside a closed p-tap ring",
         "ring: row_a at (0.000, 0.000) in top: NMOS gate (9.000, 0.000)-(9.150, 0.650) "
         "is not inside a closed p-tap ring",
-        "ring: row_a at (0.000, 0.000) in top: 3 of 4 gates outside their rings",
+        "ring: row_a at (0.000, 0.000) in top: 3 of 4 gates break the ring rule",
         "ring: row_b at (0.000, 10.000) in top: NMOS gate (6.000, 10.000)-(6.150, 10.650) "
         "is not inside a closed p-tap ring",
-        "ring: row_b at (0.000, 10.000) in top: 1 of 3 gates outside their rings",
-        "ring: FAIL, 4 of 7 gates in 2 of 2 instances of 2 cells outside their rings",
+        "ring: row_b at (0.000, 10.000) in top: 1 of 3 gates break the ring rule",
+        "ring: FAIL, 4 of 7 gates in 2 of 2 instances of 2 cells break the ring rule",
     ]
 
 
 def test_ring_in_the_parent_counts(tmp_path):
-    report = check(draw(tmp_path, "ring_parent", "ring_in_parent"), ["amp"])
+    report = check(draw(tmp_path, "ring_parent", "ring_in_parent"), taps("amp"))
     assert report.passed
     assert report.lines() == ["ring: PASS, 2 gates in 1 instance of 1 cell inside their rings"]
     assert counts(report) == {"amp at (11.000, 7.000) in top": (0, 2)}
 
 
 def test_only_the_placement_outside_the_ring_fails(tmp_path):
-    report = check(draw(tmp_path, "ring_parent", "placed_twice"), ["amp"])
+    report = check(draw(tmp_path, "ring_parent", "placed_twice"), taps("amp"))
     assert counts(report) == {
         "amp at (11.000, 7.000) in top": (0, 2),
         "amp at (30.000, 5.000) r90 in top": (2, 2),
@@ -151,7 +229,7 @@ def test_only_the_placement_outside_the_ring_fails(tmp_path):
 
 
 def test_array_members_are_instances(tmp_path):
-    report = check(draw(tmp_path, "ring_parent", "array_across_ring"), ["amp"])
+    report = check(draw(tmp_path, "ring_parent", "array_across_ring"), taps("amp"))
     assert counts(report) == {
         "amp at (0.000, 0.000) in top": (2, 2),
         "amp at (20.000, 0.000) in top": (0, 2),
@@ -160,7 +238,7 @@ def test_array_members_are_instances(tmp_path):
 
 
 def test_parent_and_child_both_named(tmp_path):
-    report = check(draw(tmp_path, "ring_parent", "placed_twice"), ["top", "amp"])
+    report = check(draw(tmp_path, "ring_parent", "placed_twice"), taps("top", "amp"))
     assert counts(report) == {
         "amp at (11.000, 7.000) in top": (0, 2),
         "amp at (30.000, 5.000) r90 in top": (2, 2),
@@ -174,22 +252,22 @@ def test_parent_and_child_both_named(tmp_path):
 
 def test_garbage_file_is_an_error(tmp_path):
     with pytest.raises(RingCheckError, match="can't be read"):
-        check(draw(tmp_path, "ring_errors", "garbage"), ["dut"])
+        check(draw(tmp_path, "ring_errors", "garbage"), taps("dut"))
 
 
 def test_missing_file_is_an_error(tmp_path):
     with pytest.raises(RingCheckError, match="does not exist"):
-        check(tmp_path / "absent.gds", ["dut"])
+        check(tmp_path / "absent.gds", taps("dut"))
 
 
 def test_missing_cell_is_an_error(tmp_path):
     with pytest.raises(RingCheckError, match="cell nokit_amp not in"):
-        check(draw(tmp_path, "ring_nmos", "nmos_in_ptap"), ["dut", "nokit_amp"])
+        check(draw(tmp_path, "ring_nmos", "nmos_in_ptap"), taps("dut", "nokit_amp"))
 
 
 def test_cell_without_gates_is_an_error(tmp_path):
     with pytest.raises(RingCheckError, match="holds no MOS gate"):
-        check(draw(tmp_path, "ring_errors", "no_gates"), ["dut"])
+        check(draw(tmp_path, "ring_errors", "no_gates"), taps("dut"))
 
 
 def test_no_cell_is_an_error(tmp_path):
@@ -202,17 +280,17 @@ def test_no_cell_is_an_error(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_command_line_pass(tmp_path):
-    result = run(draw(tmp_path, "ring_parent", "ring_in_parent"), "amp")
+    result = run(draw(tmp_path, "ring_parent", "ring_in_parent"), "amp=taps")
     assert result.returncode == 0, result.stderr
     assert result.stdout == "ring: PASS, 2 gates in 1 instance of 1 cell inside their rings\n"
 
 
 def test_command_line_fail(tmp_path):
-    result = run(draw(tmp_path, "ring_two_rows", "two_rows", ("row_b", "row_a")), "row_b", "row_a")
+    result = run(draw(tmp_path, "ring_two_rows", "two_rows", ("row_b", "row_a")), "row_b=taps", "row_a=taps")
     assert result.returncode == 1, result.stderr
     lines = result.stdout.splitlines()
-    assert "ring: row_a at (0.000, 0.000) in top: 3 of 4 gates outside their rings" in lines
-    assert "ring: row_b at (0.000, 10.000) in top: 1 of 3 gates outside their rings" in lines
+    assert "ring: row_a at (0.000, 0.000) in top: 3 of 4 gates break the ring rule" in lines
+    assert "ring: row_b at (0.000, 10.000) in top: 1 of 3 gates break the ring rule" in lines
     assert lines[-1].startswith("ring: FAIL")
 
 
@@ -222,14 +300,18 @@ def test_command_line_fail(tmp_path):
     ("missing cell", "cell nokit_amp not in"),
     ("no gates", "holds no MOS gate"),
     ("no cell", "required: CELL"),
+    ("unknown kind", "ring kind 'nokit' is not one of"),
+    ("cell not in the library", "no ring kind for dut in the library's cell list"),
 ])
 def test_command_line_errors_exit_2(tmp_path, case, message):
     arguments = {
-        "garbage": lambda: [draw(tmp_path, "ring_errors", "garbage"), "dut"],
-        "missing file": lambda: [tmp_path / "absent.gds", "dut"],
-        "missing cell": lambda: [draw(tmp_path, "ring_nmos", "nmos_in_ptap"), "nokit_amp"],
-        "no gates": lambda: [draw(tmp_path, "ring_errors", "no_gates"), "dut"],
+        "garbage": lambda: [draw(tmp_path, "ring_errors", "garbage"), "dut=taps"],
+        "missing file": lambda: [tmp_path / "absent.gds", "dut=taps"],
+        "missing cell": lambda: [draw(tmp_path, "ring_nmos", "nmos_in_ptap"), "nokit_amp=taps"],
+        "no gates": lambda: [draw(tmp_path, "ring_errors", "no_gates"), "dut=taps"],
         "no cell": lambda: [draw(tmp_path, "ring_nmos", "nmos_in_ptap")],
+        "unknown kind": lambda: [draw(tmp_path, "ring_nmos", "nmos_in_ptap"), "dut=nokit"],
+        "cell not in the library": lambda: [draw(tmp_path, "ring_nmos", "nmos_in_ptap"), "dut"],
     }[case]()
     result = run(*arguments)
     assert result.returncode == 2

@@ -177,9 +177,9 @@ def test_ringed_rows_pass_the_ring_check_and_bare_rows_fail(spec, kind, tmp_path
     row = device_row.build(spec)
     ringed = rings.around(row.name, row.canvas, row.circuit, kind)
     views.write_gds(ringed.canvas, tmp_path / "ringed.gds")
-    report = ring_check.check(tmp_path / "ringed.gds", [ringed.name, row.name])
+    report = ring_check.check(tmp_path / "ringed.gds", {ringed.name: kind, row.name: kind})
     assert report.passed and report.gates > 0
 
     views.write_gds(row.canvas, tmp_path / "bare.gds")
-    report = ring_check.check(tmp_path / "bare.gds", [row.name])
+    report = ring_check.check(tmp_path / "bare.gds", {row.name: kind})
     assert report.failed_gates == report.gates > 0

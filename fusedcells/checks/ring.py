@@ -1,17 +1,19 @@
 # ----------------------------------------------------------------------------
 # ring.py : guard-ring rule check of analog sub-blocks
 # ----------------------------------------------------------------------------
-"""Every MOS gate of a named cell must sit in the hole of a closed tap ring.
+"""The innermost closed tap ring around a MOS gate must be of its kind.
 
-An NMOS gate needs a p-tap ring, a PMOS gate (one inside n-well) an n-tap
-ring.  A ring is closed when its tap shapes merge into one polygon with a
-hole.  Taps are taken from the whole top cell that holds an instance, since
-a ring may be drawn above the cell it surrounds.
+That is a p-tap ring for an NMOS gate and an n-tap ring for a PMOS gate
+(one inside n-well).  An NMOS gate over deep n-well needs the deep n-well
+under its whole p-tap ring, and around that an n-tap ring on the n-well
+over the deep n-well's edge.  A cell assigned a deep-n-well ring has deep
+n-well under every gate, and a cell assigned tap rings has none.
 """
 
 import argparse
 import sys
 import traceback
+from collections.abc import Iterable, Mapping
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,6 +24,12 @@ from ..tech import Layer
 
 PREFIX = "ring:"
 
+# ring kinds a cell can be assigned; only a deep-n-well ring changes the rule
+ASSIGNED = ("ptap", "ntap", "taps", "dnw")
+
+PTAP = "p-tap"
+NTAP = "n-tap"
+
 
 class RingCheckError(Exception):
     """The check could not run: unreadable input or nothing to check."""
@@ -31,22 +39,35 @@ class RingCheckError(Exception):
 # Results
 # ----------------------------------------------------------------------------
 
+PROBLEMS = {
+    "outside":    "is not inside a closed {tap} ring",
+    "touching":   "touches a closed {ring} ring",
+    "wrong_kind": "has a closed {ring} ring innermost, where {a_tap} ring is needed",
+    "no_deep":    "has no deep n-well under it, although its cell is assigned a deep-n-well ring",
+    "deep":       "lies over deep n-well, although its cell is assigned tap rings",
+    "deep_short": "lies over deep n-well that does not cover its whole p-tap ring",
+    "open_ntap":  "lies over deep n-well, but no closed n-tap ring surrounds its p-tap ring",
+    "off_edge":   "lies over deep n-well, but its n-tap ring is not on an n-well over the whole deep n-well edge",
+}
+
+
 @dataclass(frozen=True)
 class GateFailure:
     polarity: str                           # NMOS or PMOS
     box: tuple[float, float, float, float]  # x0, y0, x1, y1 in um
-    touches_ring: bool                      # inside a hole, but touching its ring
+    problem: str                            # a key of PROBLEMS
+    ring: str = ""                          # kind of the ring the problem names
 
     @property
     def tap(self) -> str:
-        return "p-tap" if self.polarity == "NMOS" else "n-tap"
+        return PTAP if self.polarity == "NMOS" else NTAP
 
     def text(self) -> str:
         x0, y0, x1, y1 = self.box
         where = f"{self.polarity} gate ({x0:.3f}, {y0:.3f})-({x1:.3f}, {y1:.3f})"
-        if self.touches_ring:
-            return f"{where} touches its {self.tap} ring"
-        return f"{where} is not inside a closed {self.tap} ring"
+        article = "an" if self.tap == NTAP else "a"
+        problem = PROBLEMS[self.problem].format(tap=self.tap, a_tap=f"{article} {self.tap}", ring=self.ring)
+        return f"{where} {problem}"
 
 
 @dataclass(frozen=True)
@@ -92,11 +113,11 @@ class Report:
             for failure in instance.failures:
                 lines.append(f"{PREFIX} {instance.label}: {failure.text()}")
             lines.append(f"{PREFIX} {instance.label}: {len(instance.failures)} of "
-                         f"{counted(instance.gates, 'gate')} outside their rings")
+                         f"{counted(instance.gates, 'gate')} break the ring rule")
         scope = f"{counted(len(self.instances), 'instance')} of {counted(self.cells, 'cell')}"
         if failing:
             lines.append(f"{PREFIX} FAIL, {self.failed_gates} of {counted(self.gates, 'gate')} in "
-                         f"{len(failing)} of {scope} outside their rings")
+                         f"{len(failing)} of {scope} break the ring rule")
         else:
             lines.append(f"{PREFIX} PASS, {counted(self.gates, 'gate')} in {scope} inside their rings")
         return lines
@@ -139,36 +160,49 @@ def gates_of(cell: kdb.Cell) -> kdb.Region:
 # ----------------------------------------------------------------------------
 
 @dataclass
-class Rings:
-    """Closed rings of one tap kind in a top cell and their holes."""
-    rings: kdb.Region
-    holes: kdb.Region
+class Hole:
+    """One hole of a closed ring, with the ring's whole merged tap shape."""
+    kind: str                   # p-tap or n-tap
+    ring: kdb.Region
+    hole: kdb.Region            # the hole filled
+    box: kdb.Box
+    area: int
 
-    @classmethod
-    def of(cls, taps: kdb.Region) -> "Rings":
-        rings = taps.merged().with_holes(1, None, False)
-        return cls(rings, rings.holes())
+    def holds(self, shape: kdb.Region) -> bool:
+        return shape.bbox().inside(self.box) and (shape - self.hole).is_empty()
 
-    def split(self, gates: kdb.Region) -> tuple[kdb.Region, kdb.Region]:
-        """Gates outside every hole, and gates inside a hole that touch a ring."""
-        inside, outside = gates.split_inside(self.holes)
-        touching = inside.interacting(self.rings)
-        return outside, touching
+
+def closed_rings(taps: kdb.Region, kind: str) -> list[Hole]:
+    found = []
+    for polygon in taps.merged().each():
+        ring = kdb.Region(polygon)
+        for index in range(polygon.holes()):
+            hole = kdb.Polygon(list(polygon.each_point_hole(index)))
+            found.append(Hole(kind, ring, kdb.Region(hole), hole.bbox(), hole.area()))
+    return found
 
 
 @dataclass
 class TopCell:
     """Wells and rings of one top cell, read once for all its instances."""
     nwell: kdb.Region
-    ptap: Rings
-    ntap: Rings
+    deep: kdb.Region
+    holes: list[Hole]           # of both kinds, smallest first
 
     @classmethod
     def of(cls, top: kdb.Cell) -> "TopCell":
         tap = flat_region(top, tech.TAP)
-        ptap = tap & flat_region(top, tech.PSDM)
-        ntap = tap & flat_region(top, tech.NSDM)
-        return cls(flat_region(top, tech.NWELL).merged(), Rings.of(ptap), Rings.of(ntap))
+        holes = closed_rings(tap & flat_region(top, tech.PSDM), PTAP)
+        holes += closed_rings(tap & flat_region(top, tech.NSDM), NTAP)
+        holes.sort(key=lambda hole: hole.area)
+        return cls(flat_region(top, tech.NWELL).merged(), flat_region(top, tech.DNWELL).merged(), holes)
+
+    def around(self, shape: kdb.Region) -> Hole | None:
+        """The innermost closed ring whose hole holds the whole shape."""
+        return next((hole for hole in self.holes if hole.holds(shape)), None)
+
+    def touched(self, shape: kdb.Region) -> Hole | None:
+        return next((hole for hole in self.holes if not hole.ring.interacting(shape).is_empty()), None)
 
 
 # ----------------------------------------------------------------------------
@@ -209,15 +243,53 @@ def orientation(placement: kdb.ICplxTrans) -> str:
     return " ".join(parts)
 
 
-def gate_failures(gates: kdb.Region, top: TopCell, dbu: float) -> list[GateFailure]:
+def isolation_problem(ptap: Hole, deep: kdb.Region, top: TopCell) -> str:
+    """What is wrong with the deep-n-well ring of an NMOS gate, if anything."""
+    if not (ptap.ring - deep).is_empty():
+        return "deep_short"
+
+    # the next ring out is an n-tap ring on the n-well that covers the deep n-well's edge
+    outer = top.around(ptap.ring)
+    if outer is None or outer.kind != NTAP:
+        return "open_ntap"
+    edge = deep.sized(1) - deep.sized(-1)
+    well = top.nwell.interacting(edge)
+    if not (edge - top.nwell).is_empty() or not (outer.ring - well).is_empty():
+        return "off_edge"
+    return ""
+
+
+def gate_problem(gate: kdb.Region, polarity: str, assigned: str, top: TopCell) -> tuple[str, str]:
+    """The first rule the gate breaks, with the ring kind it names; empty when none."""
+    tap = PTAP if polarity == "NMOS" else NTAP
+    innermost = top.around(gate)
+    if innermost is None:
+        return "outside", ""
+    touched = top.touched(gate)
+    if touched is not None:
+        return "touching", touched.kind
+    if innermost.kind != tap:
+        return "wrong_kind", innermost.kind
+
+    deep = top.deep.interacting(gate)
+    if assigned == "dnw" and deep.is_empty():
+        return "no_deep", ""
+    if assigned != "dnw" and not deep.is_empty():
+        return "deep", ""
+    if polarity == "NMOS" and not deep.is_empty():
+        return isolation_problem(innermost, deep, top), ""
+    return "", ""
+
+
+def gate_failures(gates: kdb.Region, assigned: str, top: TopCell, dbu: float) -> list[GateFailure]:
     pmos, nmos = gates.split_inside(top.nwell)
     failures = []
-    for polarity, group, rings in (("NMOS", nmos, top.ptap), ("PMOS", pmos, top.ntap)):
-        outside, touching = rings.split(group)
-        for region, touches in ((outside, False), (touching, True)):
-            for polygon in region.each():
+    for polarity, group in (("NMOS", nmos), ("PMOS", pmos)):
+        for polygon in group.each():
+            problem, ring = gate_problem(kdb.Region(polygon), polarity, assigned, top)
+            if problem:
                 box = polygon.bbox().to_dtype(dbu)
-                failures.append(GateFailure(polarity, (box.left, box.bottom, box.right, box.top), touches))
+                failures.append(GateFailure(polarity, (box.left, box.bottom, box.right, box.top), problem, ring))
     failures.sort(key=lambda failure: (failure.box, failure.polarity))
     return failures
 
@@ -226,21 +298,44 @@ def gate_failures(gates: kdb.Region, top: TopCell, dbu: float) -> list[GateFailu
 # Check
 # ----------------------------------------------------------------------------
 
-def check(gds: str | Path, cells: list[str]) -> Report:
-    """Check every instance of the named cells; raise RingCheckError if it can't."""
-    names = list(dict.fromkeys(cells))
-    if not names:
+def assignments(cells: Mapping[str, str] | Iterable[str]) -> dict[str, str]:
+    """Each named cell with its ring kind, taken from the library where not given."""
+    if isinstance(cells, Mapping):
+        named = dict(cells)
+    else:
+        from ..build import ringed_cells
+        library = ringed_cells()
+        names = list(dict.fromkeys(cells))
+        unknown = [name for name in names if name not in library]
+        if unknown:
+            raise RingCheckError(f"no ring kind for {', '.join(unknown)} in the library's cell list; "
+                                 f"give it as CELL=KIND")
+        named = {name: library[name] for name in names}
+    if not named:
         raise RingCheckError("no cell named; give at least one analog sub-block")
+    for name, kind in named.items():
+        if kind not in ASSIGNED:
+            raise RingCheckError(f"cell {name}: ring kind {kind!r} is not one of {', '.join(ASSIGNED)}")
+    return named
+
+
+def check(gds: str | Path, cells: Mapping[str, str] | Iterable[str]) -> Report:
+    """Check every instance of the named cells; raise RingCheckError if it can't.
+
+    cells maps each name to its assigned ring kind, or lists names whose
+    kinds the library's cell list gives.
+    """
+    named = assignments(cells)
     layout = read_layout(Path(gds))
-    missing = [name for name in names if not layout.has_cell(name)]
+    missing = [name for name in named if not layout.has_cell(name)]
     if missing:
         noun = "cell" if len(missing) == 1 else "cells"
         raise RingCheckError(f"{noun} {', '.join(missing)} not in {gds}")
     dbu = layout.dbu
     tops = sorted(layout.top_cells(), key=lambda cell: cell.name)
     top_cells: dict[int, TopCell] = {}
-    report = Report(cells=len(names))
-    for name in names:
+    report = Report(cells=len(named))
+    for name, assigned in named.items():
         cell = layout.cell(name)
         gates = gates_of(cell)
         if gates.is_empty():
@@ -254,9 +349,14 @@ def check(gds: str | Path, cells: list[str]) -> Report:
             report.instances.append(InstanceResult(
                 cell=name, top=top.name, x=round(origin.x, 3), y=round(origin.y, 3),
                 orientation=orientation(placement), gates=placed.count(),
-                failures=tuple(gate_failures(placed, top_cells[top.cell_index()], dbu))))
+                failures=tuple(gate_failures(placed, assigned, top_cells[top.cell_index()], dbu))))
     report.instances.sort(key=InstanceResult.sort_key)
     return report
+
+
+def cell_argument(text: str) -> tuple[str, str | None]:
+    name, _, kind = text.partition("=")
+    return name, kind or None
 
 
 # ----------------------------------------------------------------------------
@@ -266,12 +366,19 @@ def check(gds: str | Path, cells: list[str]) -> Report:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m fusedcells.checks.ring",
-        description="Check that every MOS gate of the named cells lies inside a closed tap ring of its kind.")
+        description="Check that the innermost closed tap ring around every MOS gate of the named cells "
+                    "is of its kind, with the deep-n-well rule where it applies.")
     parser.add_argument("gds", metavar="GDS", help="layout to check")
-    parser.add_argument("cells", metavar="CELL", nargs="+", help="analog sub-block to check")
+    parser.add_argument("cells", metavar="CELL[=KIND]", nargs="+",
+                        help=f"analog sub-block to check; KIND is one of {', '.join(ASSIGNED)}, "
+                             "and the library's cell list gives it where left out")
     arguments = parser.parse_args(argv)
     try:
-        report = check(arguments.gds, arguments.cells)
+        named = dict(cell_argument(text) for text in arguments.cells)
+        unassigned = [name for name, kind in named.items() if not kind]
+        if unassigned:
+            named.update(assignments(unassigned))
+        report = check(arguments.gds, named)
     except RingCheckError as error:
         print(f"{PREFIX} error: {error}", file=sys.stderr)
         return 2

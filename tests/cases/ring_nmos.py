@@ -2,15 +2,13 @@
 # ring_nmos.py : NMOS in deep-n-well, p-tap and n-tap rings
 # ----------------------------------------------------------------------------
 
+import ring_deep
 from fusedcells.draw.canvas import Canvas
-from ring_shapes import HOLE, deep_nwell_ring, mos, tap_ring, write
+from ring_shapes import HOLE, mos, tap_ring, write
 
 
 def nmos_in_deep_nwell(path):
-    dut = Canvas("dut")
-    mos(dut, "n", 0.0, 0.0)
-    deep_nwell_ring(dut, HOLE)
-    return write(dut, path)
+    return ring_deep.clean(path)
 
 
 def nmos_in_ptap(path):

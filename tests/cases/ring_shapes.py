@@ -87,20 +87,19 @@ def tap_ring(canvas: Canvas, kind: str, hole: Box, gap: float = 0.0, well: str =
     outline = grow(hole, RING_WIDTH)
     if kind == "n" and well == "filled":
         canvas.rect(tech.NWELL, *grow(outline, tech.NWELL_ENCL_NTAP))
-    elif kind == "n":
+    elif kind == "n" and well == "annulus":
         annulus(canvas, tech.NWELL, grow(hole, -tech.NWELL_ENCL_NTAP), RING_WIDTH + 2 * tech.NWELL_ENCL_NTAP)
     return outline
 
 
-def deep_nwell_ring(canvas: Canvas, hole: Box) -> Box:
-    """Deep n-well under an n-well ring with an n-tap ring, and a p-tap ring around the hole."""
-    ptap_outline = tap_ring(canvas, "p", hole)
-    well_hole = grow(ptap_outline, DNW_PTAP_GAP)
-    deep = grow(well_hole, DNW_NWELL_INSIDE)
-    canvas.rect(tech.DNWELL, *deep)
-    annulus(canvas, tech.NWELL, well_hole, DNW_NWELL_WIDTH)
-    tap_ring(canvas, "n", grow(well_hole, (DNW_NWELL_WIDTH - RING_WIDTH) / 2), well="none")
-    return grow(deep, DNW_NWELL_OUTSIDE)
+def implant_on_three_sides(canvas: Canvas, hole: Box) -> None:
+    """A closed n-tap ring whose top side has no nsdm."""
+    annulus(canvas, tech.TAP, hole, RING_WIDTH)
+    left, bottom, right, _ = grow(hole, RING_WIDTH + tech.SDM_ENCL)
+    inner_left, inner_bottom, inner_right, inner_top = grow(hole, -tech.SDM_ENCL)
+    canvas.rect(tech.NSDM, left, bottom, right, inner_bottom)
+    canvas.rect(tech.NSDM, left, inner_bottom, inner_left, inner_top)
+    canvas.rect(tech.NSDM, inner_right, inner_bottom, right, inner_top)
 
 
 # ----------------------------------------------------------------------------
