@@ -104,13 +104,13 @@ The findings are listed in the following table.
      - In part: the ring rule check and its cases in
        tests/test_ring_check.py (PMOS in an n-tap ring passes, PMOS in a
        p-tap ring fails, NMOS in a deep-n-well ring passes, a ring with a
-       gap of one contact pitch fails), ``make ring-check`` on the ringed
-       cells in CI, and LVS of the body nets of a row in each kind of
-       ring, the isolated p-well included. The level shifter sits in its
-       three rings with the VDDL pfet in its own n-well, passes
-       ``make ring-check``, and passes LVS with VDDL as its own net, and
-       shifter_yield runs on the extracted shifter cell. Not yet (build
-       step 5): the clean block through the ring check.
+       gap of one contact pitch fails, and the deep-n-well cases of DR19
+       and DR24), the row ring_rule in both configurations, and LVS of the
+       body nets of a row in each kind of ring, the isolated p-well
+       included. The level shifter sits in its three rings with the VDDL
+       pfet in its own n-well, passes the ring rule and LVS with VDDL as
+       its own net, and shifter_yield runs on the extracted shifter cell.
+       Not yet (build step 5): the clean block through the ring check.
    * - DR7
      - A comb that sums instead of averaging reads 40 times the frequency,
        and time stamps without the comb's half-sample term bias both
@@ -394,3 +394,51 @@ cycle-by-cycle loop model, which gave the findings below.
      - Not yet (build step 6): the model with an ideal pump against scipy
        within 0.05 us at the small step, and a ratio step at a constant
        VCO frequency whose divider edges must move by no phase.
+
+5. Review of the ring rule
+==========================
+
+Defects planted in copies of the deep-n-well row, which the project's own
+cases had not drawn, gave DR19, and a reading of its fix gave DR24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR19
+     - The ring rule accepted any closed p-tap ring around an NMOS gate, so
+       the inner ring of a deep-n-well ring counted alone. On the
+       deep-n-well row a copy whose n-tap ring was cut by a slot or had
+       lost its implant on one side, whose deep n-well was deleted, or
+       whose two tap rings had swapped implants still passed. The N array
+       is assigned such a ring.
+     - high
+     - The innermost closed ring around a gate must be of its kind. An
+       NMOS gate over deep n-well also needs the deep n-well under its
+       whole p-tap ring and, as the next ring out, a closed n-tap ring on
+       the n-well over the deep n-well's edge (the plan, section 3.1).
+     - In place: cases in tests/test_ring_check.py drawn from
+       tests/cases/ring_deep.py and tests/cases/ring_nest.py, each just
+       past its rule (a slot of one grid step in the n-tap ring and in the
+       n-well ring, an n-tap ring without implant on one side, swapped
+       implants, a wrong ring inside a right one in both orders of
+       nesting, a deep n-well one grid step short of the p-tap ring). The
+       row ring_rule of both configurations, and its faults
+       ring_deleted_dnw (primitives) and ring_deleted (fastlock_cp).
+   * - DR24
+     - With the deep n-well deleted and both tap rings kept, no gate lies
+       over deep n-well and the p-tap ring is innermost, so the rule of
+       DR19 passes the N array. DRC stays clean and LVS matches, because
+       the isolated p-well is then tied to VSS through the substrate.
+     - medium
+     - The check takes each cell's ring kind from the library's cell
+       list, and a gate of a cell assigned a deep-n-well ring with no deep
+       n-well under it fails (the plan, section 3.1).
+     - In place: the case with the deep n-well removed fails as a
+       deep-n-well cell and passes as a cell of tap rings, and the clean
+       ring fails as a cell of tap rings (tests/test_ring_check.py).

@@ -371,31 +371,103 @@ can take back area.
 4.1 Ring rule check
 -------------------
 
-The ring rule check reads a GDS and the names of its analog sub-blocks and
-finds every placement of each named cell, the top cell included. Every MOS
-gate (poly over diffusion) of a placement must lie inside the hole of a
-closed tap ring of its own kind, drawn anywhere in the top cell: an NMOS
-gate inside a p-tap ring, a PMOS gate (one inside n-well) inside an n-tap
-ring. The inner ring of a deep-n-well ring is a p-tap ring, so it counts for
-NMOS. A ring is closed when its tap shapes merge into one polygon with a
-hole, and a gate that touches its ring fails. The check prints one line for
-each gate that breaks the rule, with the placement and the gate's box, one
-line for each failing placement with its count, and a last line with the
-verdict. It exits 0 when every gate passes, 1 when a gate breaks the rule
-and 2 when it can't run (a missing or unreadable GDS, a named cell that is
-not in it, a named cell with no gate, or no cell named).
+The ring rule check reads a GDS and the names of its analog sub-blocks, each
+with the ring kind that it is assigned, and finds every placement of each
+named cell, the top cell included. A ring is closed when its tap shapes of
+one implant merge into one polygon with a hole, and rings are taken from the
+whole top cell, so a ring drawn around a placed cell counts. The rule holds
+for every MOS gate (poly over diffusion) of a placement, as follows.
+
+* The innermost closed ring around the gate is a p-tap ring for an NMOS gate
+  and an n-tap ring for a PMOS gate (one inside n-well). A ring of the right
+  kind further out does not make up for a wrong one nearer the gate, and a
+  gate that touches a ring fails.
+* An NMOS gate over deep n-well has the deep n-well under its whole p-tap
+  ring, and the next closed ring around that p-tap ring is an n-tap ring on
+  the n-well that covers the whole edge of the deep n-well.
+* A cell assigned a deep-n-well ring has deep n-well under every gate, and
+  a cell assigned tap rings has none under any gate.
+
+The last rule is needed because a deep-n-well ring whose deep n-well is
+deleted still passes DRC and LVS, since its isolated p-well is then tied to
+VSS through the substrate. The kinds are ptap, ntap, taps (both tap rings)
+and dnw, and the library's cell list gives them: each ringed row takes the
+kind of its ring, and the level shifter, the follower and the fast-lock
+switch take taps.
+
+The check prints one line for each gate that breaks the rule, with the
+placement, the gate's box and what is wrong, one line for each failing
+placement with its count, and a last line with the verdict. The faults that
+it names are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line ends with
+     - Fault
+   * - is not inside a closed p-tap ring
+     - no closed ring of any kind around the gate
+   * - touches a closed p-tap ring
+     - the gate touches a ring
+   * - has a closed n-tap ring innermost, where a p-tap ring is needed
+     - the innermost ring is of the wrong kind
+   * - lies over deep n-well that does not cover its whole p-tap ring
+     - the deep n-well ends short of the p-tap ring
+   * - lies over deep n-well, but no closed n-tap ring surrounds its p-tap ring
+     - the n-tap ring is open, has lost its implant on a side, or is missing
+   * - lies over deep n-well, but its n-tap ring is not on an n-well over the whole deep n-well edge
+     - the n-well ring is open or lies off the deep n-well's edge
+   * - has no deep n-well under it, although its cell is assigned a deep-n-well ring
+     - the deep n-well is missing
+   * - lies over deep n-well, although its cell is assigned tap rings
+     - a cell with tap rings sits over deep n-well
+
+The check exits 0 when every gate passes, 1 when a gate breaks the rule and
+2 when it can't run (a missing or unreadable GDS, a named cell that is not in
+it, a named cell with no gate, an unknown ring kind, a cell left without a
+kind that the library does not list, or no cell named).
 
 .. code-block:: text
 
-   python -m fusedcells.checks.ring build/gds/CELL.gds CELL [CELL ...]
+   python -m fusedcells.checks.ring build/gds/CELL.gds CELL[=KIND] [CELL[=KIND] ...]
    make ring-check
 
 ``make ring-check`` runs the check on every built cell that holds its own
-rings, which are the three ringed rows for now, and CI runs it before
-sign-off. The bare primitives (arrays, rows, switch pairs and transmission
-gates) have no ring of their own and fail the check alone; they are checked
-inside the sub-block that rings them. The cases in tests/test_ring_check.py
-draw their layouts at test time from tests/cases.
+rings, and CI runs it before sign-off. The bare primitives (arrays, rows,
+switch pairs and transmission gates) have no ring of their own and fail the
+check alone. They are checked inside the sub-block that rings them. The
+cases in tests/test_ring_check.py draw their layouts at test time from
+tests/cases, with a case just past each rule (a slot of one grid step in the
+n-tap ring or in the n-well ring, a deep n-well one grid step short of the
+p-tap ring against one that ends exactly at its edge).
+
+4.2 Ring rule in sign-off
+-------------------------
+
+Each configuration runs the check as the command bench ring, which prints
+ring_ok (1 when every gate of every ringed cell of the configuration keeps
+the rule, 0 otherwise). The project row ring_rule (min 1) holds it in both
+configurations. The bench names its cells, reads their extracted netlist and
+refuses to give a figure (exit 2) when the gates that the check finds in a
+cell's layout are not as many as the transistors extracted from it, or when
+a ringed cell of the configuration is missing from the netlist, so that no
+device escapes the rule. The faults that the row must catch are given in the
+following table. Each is a patch to a generator, and the views are built
+again from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Configuration
+     - Patch
+   * - ring_deleted_dnw
+     - primitives
+     - the deep-n-well ring drawn without its n-tap ring, its p-tap ring,
+       n-well and deep n-well kept
+   * - ring_deleted
+     - fastlock_cp
+     - the follower's input pair group drawn without its p-tap ring
 
 5. MiM capacitors
 =================
