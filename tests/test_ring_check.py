@@ -32,6 +32,12 @@ def taps(*names: str) -> dict[str, str]:
     return {name: "taps" for name in names}
 
 
+def problems(report: ring.Report) -> list[str]:
+    """The problems of the only instance, one per failing gate."""
+    (instance,) = report.instances
+    return [failure.problem for failure in instance.failures]
+
+
 def counts(report: ring.Report) -> dict[str, tuple[int, int]]:
     return {instance.label: (len(instance.failures), instance.gates) for instance in report.instances}
 
@@ -92,7 +98,7 @@ def test_deep_nwell_ring_has_both_tap_rings(tmp_path):
 def test_innermost_ring_must_be_of_its_kind(tmp_path, polarity, inner, outer, problem):
     report = check(draw(tmp_path, "ring_nest", "nested", polarity, inner, outer), taps("dut"))
     assert report.gates == 1
-    assert [failure.problem for failure in report.instances[0].failures] == ([problem] if problem else [])
+    assert problems(report) == ([problem] if problem else [])
 
 
 def test_wrong_ring_inside_names_it(tmp_path):
@@ -103,7 +109,7 @@ def test_wrong_ring_inside_names_it(tmp_path):
 
 def test_ntap_ring_without_implant_on_one_side_is_open(tmp_path):
     report = check(draw(tmp_path, "ring_nest", "pmos_in_ntap_short_implant"), taps("dut"))
-    assert [failure.problem for failure in report.instances[0].failures] == ["outside"]
+    assert problems(report) == ["outside"]
 
 
 # ----------------------------------------------------------------------------
@@ -128,7 +134,7 @@ DEEP_CASES = [
 def test_deep_nwell_rule(tmp_path, layout, kind, problem):
     report = check(draw(tmp_path, "ring_deep", layout), {"dut": kind})
     assert report.gates == 1
-    assert [failure.problem for failure in report.instances[0].failures] == ([problem] if problem else [])
+    assert problems(report) == ([problem] if problem else [])
 
 
 @pytest.mark.parametrize("layout, kind, message", [
@@ -173,14 +179,14 @@ def test_gate_one_grid_step_inside_the_hole_passes(tmp_path):
 def test_gate_touching_the_ring_fails(tmp_path):
     report = check(draw(tmp_path, "ring_clearance", "touching"), taps("dut"))
     assert not report.passed
-    assert report.instances[0].failures[0].problem == "touching"
+    assert problems(report) == ["touching"]
     assert report.lines()[0].endswith("NMOS gate (0.000, 0.000)-(0.150, 0.650) touches a closed p-tap ring")
 
 
 def test_gate_over_the_ring_fails(tmp_path):
     report = check(draw(tmp_path, "ring_clearance", "overlapping"), taps("dut"))
     assert not report.passed
-    assert report.instances[0].failures[0].problem == "outside"
+    assert problems(report) == ["outside"]
 
 
 # ----------------------------------------------------------------------------
