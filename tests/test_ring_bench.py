@@ -13,6 +13,7 @@ import pytest
 from fusedcells import build, cells, views
 from fusedcells.checks import ring
 from fusedcells.checks.ring import RingCheckError
+from fusedcells.checks import ring_bench
 from fusedcells.checks.ring_bench import judge, ringed, transistors
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -202,14 +203,14 @@ def test_command_line_prints_the_figure_for_library_cells(tmp_path):
 
 
 @pytest.mark.parametrize("broken", ["missing layout", "garbled configuration", "missing netlist"])
-def test_command_line_error_exits_non_zero_without_a_figure(tmp_path, broken):
+def test_error_exits_non_zero_without_a_figure(tmp_path, broken, capsys):
     path = config(tmp_path, ["follower"])
     cells_spice = one_each(tmp_path, ["follower"])
     if broken == "garbled configuration":
         path.write_text("[library\n")
     if broken == "missing netlist":
         cells_spice.unlink()
-    result = run(path, cells_spice)
-    assert result.returncode == 2
-    assert "ring_ok" not in result.stdout
-    assert "ring: error:" in result.stderr
+    assert ring_bench.main([str(path), str(cells_spice)]) == 2
+    printed = capsys.readouterr()
+    assert "ring_ok" not in printed.out
+    assert "ring: error:" in printed.err

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from fusedcells import build
+from fusedcells import build, cells, views
 from fusedcells.checks import ring
 from fusedcells.checks.ring import RingCheckError, check
 
@@ -307,7 +307,6 @@ def test_command_line_fail(tmp_path):
     ("no gates", "holds no MOS gate"),
     ("no cell", "required: CELL"),
     ("unknown kind", "ring kind 'nokit' is not one of"),
-    ("cell not in the library", "no ring kind for dut in the library's cell list"),
 ])
 def test_command_line_errors_exit_2(tmp_path, case, message):
     arguments = {
@@ -317,9 +316,23 @@ def test_command_line_errors_exit_2(tmp_path, case, message):
         "no gates": lambda: [draw(tmp_path, "ring_errors", "no_gates"), "dut=taps"],
         "no cell": lambda: [draw(tmp_path, "ring_nmos", "nmos_in_ptap")],
         "unknown kind": lambda: [draw(tmp_path, "ring_nmos", "nmos_in_ptap"), "dut=nokit"],
-        "cell not in the library": lambda: [draw(tmp_path, "ring_nmos", "nmos_in_ptap"), "dut"],
     }[case]()
     result = run(*arguments)
     assert result.returncode == 2
     assert result.stdout == ""
     assert message in result.stderr
+
+
+def test_cell_without_a_kind_outside_the_library_exits_2(tmp_path, capsys):
+    assert ring.main([str(draw(tmp_path, "ring_nmos", "nmos_in_ptap")), "dut"]) == 2
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "no ring kind for dut in the library's cell list" in printed.err
+
+
+def test_cell_without_a_kind_takes_the_library_kind(tmp_path, capsys):
+    spec, kind = next((spec, kind) for spec, kind in cells.RINGED if kind == "dnw")
+    row = build.ringed_row(spec, kind)
+    views.write_gds(row.canvas, tmp_path / "row.gds")
+    assert ring.main([str(tmp_path / "row.gds"), row.name]) == 0
+    assert capsys.readouterr().out == "ring: PASS, 10 gates in 1 instance of 1 cell inside their rings\n"
