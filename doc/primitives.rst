@@ -469,6 +469,18 @@ again from it.
      - fastlock_cp
      - the follower's input pair group drawn without its p-tap ring
 
+The figures below come from CI on a clean clone at commit 5159d7a
+(``signoff run signoff/primitives.toml`` and
+``signoff run signoff/fastlock_cp.toml``, build/signoff/primitives/report.json
+and build/signoff/fastlock_cp/report.json). ring_rule read 1 at tt, ss and ff
+in both configurations. The check found 10 gates in each ringed row, 52 in
+the level shifter, 36 in the fast-lock switch and 74 in the follower, each
+equal to the transistors extracted from that cell. Under ring_deleted_dnw
+all 10 gates of the deep-n-well row had no closed n-tap ring around their
+p-tap ring, and under ring_deleted the 12 gates of the follower's input pair
+were inside no closed ring, so ring_rule read 0 under both faults and both
+were caught.
+
 5. MiM capacitors
 =================
 
