@@ -481,6 +481,15 @@ p-tap ring, and under ring_deleted the 12 gates of the follower's input pair
 were inside no closed ring, so ring_rule read 0 under both faults and both
 were caught.
 
+The ring rule's cost was measured by CI on 2 cores at commit 5253739
+against commit 893caac, the last before it, on the same machine. The
+whole job took 1,649 s against 1,390 s. A ring bench run takes about 3.5 s,
+most of it in reading the library, and runs once per corner. The fault
+ring_deleted_dnw added 35 s to the primitives stage. The fault ring_deleted
+took 38 s, but sign-off gives each fault of a configuration an equal share
+of the cores, so the shifter fault beside it ran on one core and the faults
+of fastlock_cp took 478 s against 250 s.
+
 5. MiM capacitors
 =================
 
