@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # prints how long a stage took
 STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all venv views signoff test unit ring-check pump-schematic clean
+.PHONY: all venv views signoff test unit ring-check clean
 
 all: views
 
@@ -57,19 +57,6 @@ ring-check: views
 	exit $$status
 
 test: unit ring-check signoff
-
-# The pump rows on the block's schematic, 20 samples at each corner.  Its
-# 63 runs of about 100 s each do not fit CI, so the schematic is attached
-# to a copy of the configuration here and not in signoff/fastlock_cp.toml.
-pump-schematic: views
-	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
-	@sed 's|^schematic = ""$$|schematic = "netlists/fastlock_cp.spice"|' signoff/fastlock_cp.toml > build/pump_schematic.toml
-	@grep -q '^schematic = "netlists/fastlock_cp.spice"$$' build/pump_schematic.toml || { echo "pump-schematic: no cell without a schematic"; exit 1; }
-	@printf '\n[[bench]]\nname    = "pump"\ndeck    = "benches/pump.sp"\nminutes = 10\n' >> build/pump_schematic.toml
-	@for corner in tt ss ff; do \
-	  $(SIGNOFF) sim build/pump_schematic.toml pump --schematic --corner $$corner --samples 20 | tee build/pump_schematic_$$corner.txt || exit 1; \
-	  rm -rf build/pump_schematic_$$corner; cp -r build/signoff/pump_schematic.sim.pump build/pump_schematic_$$corner; \
-	done
 
 clean:
 	rm -rf build

@@ -23,7 +23,7 @@
 vdd   vdd   0 {vdd}
 vbias vbias 0 {vdd}
 iib   vbias ib {ibias}
-vcp   cpout 0 dc {vcp} ac {accp}
+vcp   cpout 0 dc {vcp} ac {accp} pwl(0 {vcp} 1 {vcp})
 
 * CPOUT FB DMP IB VDD VSS
 xfol cpout fb dmp ib vdd 0 follower
@@ -35,7 +35,7 @@ vfb fb dmp dc 0 ac {acfb}
 
 * DMP load, currents positive into the node
 cdmp  dmp 0 {cdmp}
-iload 0 dmp {iload}
+iload 0 dmp dc {iload} pwl(0 {iload} 1 {iload})
 istep 0 dmp dc 0 pwl(0 0 {tstart} 0 {tstart + tedge} {-istep} {tstart + tpulse} {-istep}
 + {tstart + tpulse + tedge} {istep} {tstart + 2 * tpulse} {istep} {tstart + 2 * tpulse + tedge} 0)
 
@@ -44,6 +44,8 @@ istep 0 dmp dc 0 pwl(0 0 {tstart} 0 {tstart + tedge} {-istep} {tstart + tpulse} 
 * vectors leaves nothing behind for the lines after it to read.  Results are
 * made here, before the first analysis, so that they outlive each plot.
 let load_current = 10u
+let sweep_step   = 10m
+let period       = 2m
 let recovery     = 30n
 let points       = 0
 let valid        = 0
@@ -73,46 +75,88 @@ if valid
   echo "idd_ua = $&idd_ua"
 end
 
-* The offset is DMP - CPOUT over one CPOUT sweep from 0.5 V to 1.3 V with
-* the load pushed in and one with it pulled out, read as the signed value
-* of largest magnitude.  offset_mv reads the points from 0.6 V to 1.2 V of
-* the same sweeps.  A sweep that stops short gives no figure.
-let valid = 1
-let worst = 0
-let worst_wide = 0
-foreach sense 1 -1
-  let result = $sense * load_current
-  alterparam iload = $&result
-  let points = 0
-  destroy all
-  reset
-  dc vcp 0.5 1.3 10m
-  let points = length(v(dmp))
-  if points eq 81
-    let offset = 1000 * (v(dmp) - v(cpout))
-    let inside = (v(cpout) gt 0.5999) * (v(cpout) lt 1.2001)
-    let narrow = offset * inside
-    if abs(vecmax(offset)) gt abs(worst_wide)
-      let worst_wide = vecmax(offset)
+* The offset is DMP - CPOUT over a sweep of CPOUT from 0.5 V to 1.3 V with
+* the load pushed in and back down with it pulled out, read as the signed
+* value of largest magnitude.  offset_mv reads the points from 0.6 V to
+* 1.2 V of the same sweeps.  As in the pump bench, the sweep is a
+* backward-Euler transient read at the corners of vcp's waveform, since a
+* .dc sweep in the runs' HSPICE mode solves each point from scratch and
+* falls back to gmin stepping below about 1 V.  A sweep that stops short
+* gives no figure.
+destroy all
+reset
+let rungs  = 1 + floor(0.5 + (1.3 - 0.5) / sweep_step)
+let width  = rungs + 2
+let slots  = 2 * width
+let stop   = (slots - 1) * period
+let corner = floor(vector(2 * slots) / 2)
+let sense  = floor(corner / width)
+let phase  = corner - width * sense
+let rung   = (phase ge 2) * (phase - 2)
+let rung   = (1 - sense) * rung + sense * (rungs - 1 - rung)
+let rung   = (phase lt 2) * sense * (rungs - 1) + (phase ge 2) * rung
+let parity = vector(2 * slots) - 2 * corner
+let wave   = (1 - parity) * period * corner + parity * (0.5 + sweep_step * rung)
+let load    = vector(6)
+let load[1] = load_current
+let load[2] = width * period
+let load[3] = load_current
+let load[4] = width * period + 1u
+let load[5] = -1 * load_current
+alter @vcp[pwl] = [ $&wave ]
+alter @iload[pwl] = [ $&load ]
+alter @istep[pwl] = [ 0 0 1 0 ]
+option method=gear maxord=1 trtol=1e7
+tran $&period $&stop 0 $&period
+option method=trap maxord=2 trtol=7
+let valid = 0
+let finished = time[length(time) - 1]
+if finished ge stop * (1 - 1e-9)
+  let valid = 1
+end
+if valid
+  let reach   = vector(slots) - 1
+  let points  = length(time)
+  let nearest = floor(time / period + 0.5)
+  let exact   = abs(time / period - nearest) lt 1e-9
+  let index = 0
+  while index lt points
+    if exact[index]
+      let k = nearest[index]
+      let reach[k] = index
     end
-    if abs(vecmin(offset)) gt abs(worst_wide)
-      let worst_wide = vecmin(offset)
+    let index = index + 1
+  end
+  let offset = vector(2 * rungs)
+  let level  = vector(2 * rungs)
+  let k = 0
+  while k lt slots
+    let index = reach[k]
+    if (phase[2 * k] ge 2) and (index lt 0)
+      let valid = 0
     end
-    if abs(vecmax(narrow)) gt abs(worst)
-      let worst = vecmax(narrow)
+    if (phase[2 * k] ge 2) and (index ge 0)
+      let rung = sense[2 * k] * rungs + k - width * sense[2 * k] - 2
+      let offset[rung] = 1000 * (v(dmp)[index] - v(cpout)[index])
+      let level[rung]  = v(cpout)[index]
     end
-    if abs(vecmin(narrow)) gt abs(worst)
-      let worst = vecmin(narrow)
-    end
-  else
-    let valid = 0
+    let k = k + 1
   end
 end
 if valid
+  let inside = (level gt 0.5999) * (level lt 1.2001)
+  let narrow = offset * inside
+  let worst_wide = vecmax(offset)
+  if abs(vecmin(offset)) gt abs(worst_wide)
+    let worst_wide = vecmin(offset)
+  end
+  let worst = vecmax(narrow)
+  if abs(vecmin(narrow)) gt abs(worst)
+    let worst = vecmin(narrow)
+  end
   echo "offset_mv = $&worst"
   echo "offset_wide_mv = $&worst_wide"
 end
-alterparam iload = 0
 
 * The step pulls the current out of DMP and then pushes it in.  The record
 * runs on past the last edge of the source to hold the recovery.

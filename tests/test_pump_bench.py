@@ -26,7 +26,7 @@ BASE = {"vdd": 1.8, "vddl": 0.9, "vout": 0.9, "iref": "10u",
         "slope_up": 0, "slope_dn": 0, "slope_up_su": 0, "slope_dn_su": 0, "bend": 0,
         "bump": 0, "bump_su": 0, "bump_at": 0.9, "bump_width": 0.005,
         "offset": 0, "offset_slope": 0, "rdump": 1e-3,
-        "vfail": 2, "vfail_fl": 2}
+        "vfail": 2, "vfail_fl": 2, "MC_MM_SWITCH": 0}
 
 IREF         = 10.0
 CENTRE       = 0.9
@@ -293,6 +293,20 @@ def test_the_offset_is_read_with_both_directions_dumping(tmp_path, kup, kdn):
     assert figures["follower_offset_mv"] == pytest.approx(1e3 * 100 * (up - down) * 1e-6, abs=1e-3)
 
 
+# A Monte Carlo sample skips the state with both legs dumping and prints
+# every other figure as the nominal run does.
+def test_a_sample_leaves_out_the_follower_offset(tmp_path):
+    given = {"kup": 5.1, "kdn": 4.9, "kup_su": 15.2, "kdn_su": 14.9, "offset": 1}
+    for folder in ("nominal", "sample"):
+        (tmp_path / folder).mkdir()
+    nominal = run_bench(tmp_path / "nominal", **given)
+    output = run_text(tmp_path / "sample", MC_MM_SWITCH=1, **given)
+    figures = checked(output, CURRENTS + MISMATCH)
+    assert "follower_offset_mv" not in printed(output)
+    for name, value in figures.items():
+        assert value == pytest.approx(nominal[name], rel=1e-6, abs=1e-9), name
+
+
 # ----------------------------------------------------------------------------
 # Headroom
 # ----------------------------------------------------------------------------
@@ -364,9 +378,10 @@ def test_a_missing_cell_fails(tmp_path):
 
 @pytest.mark.parametrize("line, garbled", [
     (r"^vcp\s.*$", "vcp  cpout 0 {vout"),
-    (r"^tran \$&largest .*$", "tran $&largest"),
+    (r"^\s*tran \$&period .*$", "  tran $&period"),
     (r"^\s*let mm = 200 \* \(iup_n - idn_n\).*$", "  let mm = 200 * (iup_n - idn_n / (iup_n + idn_n) * inside"),
-], ids=["netlist", "analysis", "arithmetic"])
+    (r"^\.param span\s*=.*$", ".param span   = {(levels + 3) * period}"),
+], ids=["netlist", "analysis", "arithmetic", "span"])
 def test_a_garbled_line_fails(tmp_path, line, garbled):
     output = failed_output(tmp_path, bench_output.replaced(deck(), line, garbled, "garbled"))
     with pytest.raises(RuntimeError, match="bench failed"):

@@ -9,7 +9,6 @@ fusedcells is a Python library of SKY130 analog layout primitives and the fast-l
 | `make signoff` | creates the virtual environment if needed, builds every netlist, GDS and LEF into build/, and runs `signoff run` on every configuration in signoff/ |
 | `make test` | runs the unit tests, the ring rule check and then the same sign-off |
 | `make ring-check` | builds the views and runs the guard-ring rule check on every cell that holds its own rings |
-| `make pump-schematic` | runs the pump rows on the block's schematic with `signoff sim`, 20 samples at tt, ss and ff (about 100 s a run; not part of CI, results in build/pump_schematic_*) |
 
 Both commands do their own set-up on a fresh machine. `.ci/run` installs the Debian packages it uses, runs `make test`, prints signoff/pending and fails on a SIGNOFF FAIL or SIGNOFF ERROR verdict.
 
