@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import io
+import re
 from pathlib import Path
 
 import hdl21 as h
@@ -29,7 +30,14 @@ def module_text(name: str, module: h.Module) -> str:
     while body and not body[0].strip():
         body.pop(0)
     header = [f"* {name}", f"* {GENERATED}", ""]
-    return "\n".join(header + body).rstrip() + "\n"
+    return unquoted("\n".join(header + body).rstrip() + "\n")
+
+
+# Plain numbers are written bare.  ngspice in its HSPICE mode reads a
+# quoted value as an expression and expands it for every instance, which
+# made reading the pump's netlist take 9 s against 2 s with bare numbers.
+def unquoted(text: str) -> str:
+    return re.sub(r"(\w+)='([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)'", r"\1=\2", text)
 
 
 def netlist_text(circuit: Circuit) -> str:

@@ -134,7 +134,7 @@ def test_island_keeps_clear_of_the_capm(oblong):
 def test_netlist_writes_the_kit_capacitor_top_plate_first(oblong):
     text = views.netlist_text(oblong.circuit)
     assert oblong.circuit.ports == ["TOP", "BOT"]
-    assert re.search(r"^xc_plate\n\+ TOP BOT \n\+ sky130_fd_pr__cap_mim_m3_1\n\+ w='4' l='8.5' ", text, re.M), text
+    assert re.search(r"^xc_plate\n\+ TOP BOT \n\+ sky130_fd_pr__cap_mim_m3_1\n\+ w=4 l=8.5 ", text, re.M), text
     assert text.count("sky130_fd_pr__cap_mim_m3_1") == 1
 
 

@@ -90,7 +90,7 @@ def test_netlist_instances_are_single_fingers(array):
     blocks = [block.split() for block in text.split("\n\n") if block.startswith("xm_")]
     assert len(blocks) == len(array.circuit.devices)
     for tokens in blocks:
-        for parameter in ("nf='1'", "mult='1'", "m='1'"):
+        for parameter in ("nf=1", "mult=1", "m=1"):
             assert parameter in tokens, tokens[0]
 
 

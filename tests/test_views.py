@@ -31,6 +31,23 @@ def test_netlist_has_one_subcircuit_with_the_ports(array):
     assert ports[1:] == array.circuit.ports
 
 
+# bare numbers, both signs and exponents; anything else keeps its quotes
+@pytest.mark.parametrize("quoted, bare", [
+    ("w='4' l='0.5'", "w=4 l=0.5"),
+    ("as='1.12' ad='-2e-3' x='3E+2'", "as=1.12 ad=-2e-3 x=3E+2"),
+    ("w='w0*2' l='1.5u'", "w='w0*2' l='1.5u'"),
+    ("w=''", "w=''"),
+])
+def test_numbers_are_written_bare(quoted, bare):
+    assert views.unquoted(quoted) == bare
+
+
+def test_the_netlist_quotes_no_number(array):
+    text = views.netlist_text(array.circuit)
+    assert "='" not in text
+    assert " w=" in text and " l=" in text
+
+
 def test_lef_lists_every_port_and_the_size(array):
     text = views.lef_text(array.canvas, array.circuit.ports)
     x0, y0, x1, y1 = array.canvas.bbox()
