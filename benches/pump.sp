@@ -23,9 +23,9 @@ iref vdd   iref {iref}
 vcp  cpout 0 pwl(0 {vlo} 1 {vlo})
 
 * Inputs, one state a span: DN and UP in fast lock, UP and DN in normal
-* mode, then neither, with both legs dumping.  Fast lock is entered once and
-* left once, since each change of FL costs more Newton iterations than the
-* rest of a state's sweep.
+* mode, then neither, with both legs dumping.  Fast lock is held from the
+* start and left once, since a change of FL costs more Newton iterations
+* than a state's whole sweep.
 vup  up_l  0 pwl(0 0 {span} 0 {span + edge} {vddl} {3 * span} {vddl} {3 * span + edge} 0)
 vdn  dn_l  0 pwl(0 {vddl} {span} {vddl} {span + edge} 0 {3 * span} 0 {3 * span + edge} {vddl}
 + {4 * span} {vddl} {4 * span + edge} 0)
@@ -39,9 +39,10 @@ xcp vdd vddl 0 iref up_l dn_l fl_l cpout rz fastlock_cp
 * at a corner of vcp's waveform, where the step lands exactly.  A .dc sweep
 * is no use here: in the HSPICE compatibility mode that the runs are set to,
 * ngspice solves every point of a .dc sweep from its junction guess, and the
-* block then needs gmin stepping at each point.  The follower converges from
-* a neighbour about 20 mV away, so vcp ramps from level to level and the
-* breakpoint rule splits each ramp into four or five steps.
+* block then needs gmin stepping at each point.  A 20 mV jump of CPOUT in
+* one step costs about ten Newton iterations, so vcp ramps from level to
+* level, and the breakpoint rule splits each ramp into four or five steps of
+* about two iterations each.
 .options method=gear maxord=1 trtol=1e7 klu
 
 .control
