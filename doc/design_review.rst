@@ -133,12 +133,12 @@ The findings are listed in the following table.
        references. The mirror_drain bench prints the reference mirror drain
        less the output mirror drains with the outputs at 0.9 V, on the
        schematic, and the mirror bench prints the ratio error at 0.9 V
-       after extraction. On the pump schematic at ff, from
-       ``make pump-schematic`` at commit 3cc59bc, UP is 49.98 uA, DN
-       50.02 uA and the worst mismatch -0.19% on nominal devices, and the
-       mismatch over 20 samples lies from -2.14% to 1.30%. Not yet: these
-       rows in the block's sign-off configuration, which does not run the
-       schematic because its 63 pump runs do not fit CI.
+       after extraction. The pump rows run in CI on the block's
+       schematic. At ff, in ``signoff run signoff/fastlock_cp.toml`` at
+       commit 5a6acf0, UP is 49.98 uA, DN 50.02 uA and the worst mismatch
+       -0.19% on nominal devices, and the mismatch over 20 samples lies
+       from -3.18% to 2.06%. Not yet (build step 5): these rows on the
+       extracted block.
    * - DR9
      - Divider edges placed only to the time step move the settling ratio
        from 0.517 to 0.683 with the maximum step, and a hard step of the
@@ -183,8 +183,9 @@ The cases are listed in the following table.
        when the normal and speed-up legs are sized.
      - Not yet (build step 7): a project row of the settle bench on
        mismatch samples, against the same limit. The pump schematic puts
-       the largest mode difference at 1.15 V on samples 11 and 15, up to
-       +1.27% at ff (``make pump-schematic`` at commit 3cc59bc).
+       the largest mode difference at 1.15 V on samples 18 and 5, up to
+       -1.08% at ff (``signoff run signoff/fastlock_cp.toml`` at commit
+       5a6acf0).
    * - R5.2
      - FL_L has no timing against the PFD pulses. A timer that drops FL_L
        just after a reference edge switches the speed-up cascodes while
@@ -243,14 +244,13 @@ parts that its test names.
        modes. The fast-lock mismatch is a binding row, and the mismatch and
        ratio Monte Carlo rows run at all three corners.
      - In part. With separate speed-up switch pairs and P fingers of
-       1.6 um, ``make pump-schematic`` at commit 3cc59bc reads a worst
-       mismatch at ss of -2.18% in both modes on nominal devices, and
-       -3.59% (normal) and -3.45% (fast lock) over 20 samples. In an
-       exploratory operating point (not kept) the N FEED cascode had
-       0.18 V of drain voltage at ss against 0.10 V for saturation. Not
-       yet: mismatch_fl and mismatch_fl_mc with the other
-       pump rows in the block's sign-off configuration (CI time) and on
-       the extracted block (build step 5).
+       1.6 um, ``signoff run signoff/fastlock_cp.toml`` at commit 5a6acf0
+       reads a worst mismatch at ss of -2.18% in both modes on nominal
+       devices, and -4.35% (normal) and -3.71% (fast lock) over 20
+       samples, on the schematic in CI. In an exploratory operating point
+       (not kept) the N FEED cascode had 0.18 V of drain voltage at ss
+       against 0.10 V for saturation. Not yet (build step 5): mismatch_fl
+       and mismatch_fl_mc on the extracted block.
    * - DR11
      - With shared switch pairs the two source nodes carry 16 P and 20 N
        cascode drains, and with the switches and the wiring they reach
@@ -279,12 +279,10 @@ parts that its test names.
        only on the two samples of the locked 20 where it is largest. The
        run budget (the plan, section 5.5) counts the follower, flswitch,
        charge and pump Monte Carlo runs.
-     - In place: CI prints each stage's time. One run of the pump bench
-       on the schematic takes about 100 s on one core, so its 63 runs go
-       outside CI (``make pump-schematic``) until CI is budgeted for them.
-       Not yet (build steps 5 and
-       7): ``taskset -c 0,1 make test`` timed against 45 minutes once the
-       block is extracted and again with the settle runs in place.
+     - In place: CI prints each stage's time, and the 63 pump runs on the
+       schematic are in CI (DR20 and DR21 below). Not yet (build steps 5
+       and 7): ``taskset -c 0,1 make test`` timed against 45 minutes once
+       the block is extracted and again with the settle runs in place.
    * - DR13
      - Planning runs of a transistor-level loop with the two pump arrays
        and real switches cost 26 CPU s per simulated microsecond from
@@ -377,10 +375,10 @@ cycle-by-cycle loop model, which gave the findings below.
      - mode_diff_pct is the difference at 1.15 V, and samples are ranked
        by its magnitude (the plan, section 5.2).
      - In part: the pump bench prints mode_diff_pct at 1.15 V with its
-       sign, and its tests on a stand-in read it in both signs. Samples 11
-       and 15 of the locked 20 rank highest at tt, ss and ff
-       (``make pump-schematic`` at commit 3cc59bc). Not yet (build step
-       7): a ranking test with unequal samples of both
+       sign, and its tests on a stand-in read it in both signs. Samples 18
+       and 5 of the locked 20 rank highest at tt, ss and ff
+       (``signoff run signoff/fastlock_cp.toml`` at commit 5a6acf0). Not
+       yet (build step 7): a ranking test with unequal samples of both
        signs, in both orders.
    * - DR18
      - Taking the divider phase as the integrated VCO phase over the
@@ -442,3 +440,58 @@ cases had not drawn, gave DR19, and a reading of its fix gave DR24.
      - In place: the case with the deep n-well removed fails as a
        deep-n-well cell and passes as a cell of tap rings, and the clean
        ring fails as a cell of tap rings (tests/test_ring_check.py).
+
+6. Review of the run budget
+===========================
+
+The plan's own review of its run budget gave DR20 and DR21. Both are taken
+here for the pump and follower benches. The area part of DR20 is taken up
+with the block layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR20
+     - The parts as drawn exceed the area row. One run of the pump bench
+       cost 42 s to 49 s on the schematic, a .dc sweep of the block fell
+       back to gmin stepping at every point, and a run on the rc-extracted
+       block was estimated at about 200 s with KLU, so the 63 pump runs
+       would take 1.6 to 4 hours on 2 cores.
+     - high
+     - The block is drawn from a floorplan with shared rings, and the pump
+       bench becomes a sweep that converges from its neighbour (the plan,
+       sections 1.7 and 5.5). No row loses a sample or a corner.
+     - In part: the cause of the failed sweeps is found (ngspice's
+       HSPICE mode solves each .dc point from its junction guess, and
+       Newton does not converge from there in the follower and bias
+       loops), and the pump bench is a backward-Euler staircase read at
+       its waveform's corners (datasheet, section 5). One run on the
+       schematic at tt takes 9.6 s to 11.1 s nominal and 6.7 s to 8.2 s a
+       sample, and the 63 pump runs are in CI on the schematic. Not yet
+       (build step 5): the area row on the block layout, and the pump
+       rows on the extracted block.
+   * - DR21
+     - Counted whole at 40 s a pump run and 1.0 s to 1.5 s per extracted
+       nanosecond, the sign-off came to 61 to 74 minutes on 2 cores.
+     - high
+     - Every item is counted against 5,400 CPU s, with a pump run target
+       of 15 s on the extracted block. The follower rows' DC sweeps get the
+       pump's cure, and a Monte Carlo pump run may leave out the follower
+       sweep.
+     - In part: a Monte Carlo run leaves out the follower state, and the
+       follower's offset sweep is the same staircase, which cut its 63
+       runs from 228 s to 75 s on six cores. Reading the block's netlist
+       fell from 9 s to 2 s once the netlists carried bare numbers. On an
+       rc stand-in of the block a run takes 28 s to 32 s with the follower
+       extracted with capacitance only and 44 s to 46 s with wire
+       resistance, two to three times the target, after three recorded
+       attempts (datasheet, section 5). ``.ci/run`` on a clean clone at
+       commit ec0cee7, before the netlists carried bare numbers, took
+       2,041 s on 2 cores. Not yet (build step 5): every kind of run timed
+       on the extracted block and the budget redone from those times.

@@ -202,15 +202,25 @@ the net charge per cycle at 0.4 fC or less for 100 fF on the two normal-leg
 source nodes, as architecture section 1.3 budgets it. The node capacitance
 of the built block is taken again when the block is extracted.
 
-The bench follower sweeps CPOUT from 0.5 V to 1.3 V in 10 mV steps, once
-with 10 uA pushed into DMP and once with it pulled out, and prints the
-signed worst of DMP - CPOUT over 0.6 V to 1.2 V (offset_mv) and over the
-whole sweep (offset_wide_mv). It pulls 200 uA from DMP for 15 ns and then
-pushes it in for 15 ns, with 100 ps edges, at CPOUT 0.5 V, 0.9 V and 1.3 V,
-and prints the peak of DMP - CPOUT (excursion_mv). It breaks the loop at FB
+The bench follower sweeps CPOUT from 0.5 V to 1.3 V in 10 mV steps with 10
+uA pushed into DMP and back down with it pulled out, and prints the signed
+worst of DMP - CPOUT over 0.6 V to 1.2 V (offset_mv) and over the whole
+sweep (offset_wide_mv). It pulls 200 uA from DMP for 15 ns and then pushes
+it in for 15 ns, with 100 ps edges, at CPOUT 0.5 V, 0.9 V and 1.3 V, and
+prints the peak of DMP - CPOUT (excursion_mv). It breaks the loop at FB
 with a series AC source and prints the phase margin of the loop gain
 -V(DMP)/V(FB), and it prints the input capacitance and the supply current
 besides IB.
+
+The offset sweep is a backward-Euler staircase read at its waveform's
+corners, as in the pump bench (section 5), since a .dc sweep falls back to
+gmin stepping below about 1 V. On one tt run folder of the extracted cell
+from an earlier sign-off run, one run took 4.6 CPU s against 13.0 s with
+two .dc sweeps. Every other figure was equal to the printed digits, and the
+offset read 0.845845 mV against 0.845898 mV. The 63 runs of the follower
+rows took 75 s on six cores against 228 s (signoff sim of the bench at each
+corner with the locked 20 samples, commit 850a76f against commit 865249c),
+and no offset moved by more than 0.4 uV.
 
 The follower is extracted with capacitance only for its rows. An extraction
 with wire resistance holds about 8,700 resistors, most of them in the tap
@@ -300,48 +310,146 @@ with 1 um channels. The speed-up switch pairs take UP and FL, or DN and FL,
 through a nand and an inverter at 1.8 V. The normal pairs take the
 shifters' outputs directly.
 
-The pump bench sweeps CPOUT from 0.5 V to 1.3 V in 20 mV steps for each
-of five input states in one run. An ngspice DC sweep of this block falls
-back to gmin stepping at every point, which costs about 5 s a point on the
-schematic at tt, so the sweep is a backward-Euler transient instead. Each
-step ramps over 1 ms and holds for 1 ms, the time steps grow to the hold,
-and at the end of the hold no capacitor carries current, so the circuit
-sits at its DC operating point. In an exploratory comparison (not kept)
-the held currents at 0.5 V, 0.9 V and 1.3 V equalled those of separate
-operating points to seven digits.
+Pump bench
+----------
 
-The schematic is built with the other views and held to its committed
-netlist, but the block's sign-off configuration does not run the pump rows
-on it. One run of the pump bench on the schematic takes about 100 s on one
-core, most of it in reading the netlist and in Newton iterations at each
-step, so the 63 runs of the pump rows would add about 50 minutes to CI on
-two cores. ``make pump-schematic`` runs them outside CI on a copy of the
-configuration with the schematic attached. The arrays with bias units are
-not yet signed off in the primitives configuration.
+The bench pump sweeps CPOUT from 0.5 V to 1.3 V in 20 mV steps in five
+input states within one run: DN and UP in fast lock, UP and DN in normal
+mode, and neither, with both legs dumping. It reads the current of the
+source that holds CPOUT, and DMP in the last state. A Monte Carlo sample
+leaves out the last state, which only the follower offset reads.
+
+An ngspice .dc sweep does not serve here. In the HSPICE compatibility mode
+that the sign-off runs set (ngbehavior=hsa), ngspice solves each point of a
+.dc sweep as a new operating point from its junction guess, not from the
+point before. The follower alone, swept at tt in 20 mV steps, fell back to
+gmin stepping at 24 of 41 points and took 1.8 s to 2.7 s of analysis. The
+same deck without that mode stepped gmin only at its first point and took
+0.12 s to 0.16 s. From the junction guess, Newton does not converge in the
+follower below 1.0 V. At 0.8 V it failed after 1,000 iterations, while a
+nodeset on DMP 1 mV from the solution or on N1 11 mV from it converged in
+10 to 15 iterations, as did the loop opened at FB in 9. A nodeset on DMP
+20 mV off did not converge. An ideal tail source, a plain resistor for G7,
+no MiM plates, a larger gmin or rshunt each left the gmin stepping in
+place. The block adds the bias loop (VCN, VCP, PREF and IBF) as a second
+loop of this kind. It converged in 23 iterations with nodesets on both
+loops, and nodesets on the shifters' outputs did not help. Every run that
+converged, by gmin stepping or from a nodeset, found the same solution, and
+a nodeset at the bias loop's zero-current state was left for the normal
+bias point. The cause is therefore numerical, and the bench is changed
+rather than the circuit.
+
+The sweep is a backward-Euler transient. CPOUT follows a piecewise-linear
+waveform with a corner at each level, one every 2 ms, and the figures are
+read at the corners, where ngspice lands a time point exactly. Its rule
+for the step after a breakpoint splits each 20 mV ramp into four or five
+steps, which take about two Newton iterations each. The sweep runs up in
+one state and down in the next, so CPOUT never jumps back. The inputs
+change over 1 ns edges. Fast lock is held from the start and left once,
+since a change of FL costs 700 to 900 Newton iterations, more than a
+state's whole sweep (about 380), and UP follows DN in fast lock because
+that change costs about 60 iterations against 650 the other way. The
+order of the staircase it replaced took 52% more iterations. Truncation
+error control is turned off (trtol), since only the settled levels are
+read. With it, the run on KLU stopped at the change into the last state
+with a time step too small. The run saves only the three vectors it
+reads.
+
+The netlists carry bare numbers. With quoted values, which ngspice's
+HSPICE mode takes for expressions, reading the block's netlist took 9 s
+against 2 s. The change of format gave each Monte Carlo sample a different
+draw from the same seed: over the 20 samples at tt the spread of
+mismatch_pct read 0.94% with quoted values and 0.98% with bare numbers.
+
+The new bench was checked against the staircase it replaced (benches/pump.sp
+at commit 865249c, ramps of 1 ms and holds of 1 ms). Both decks ran on the
+tt run folder of ``signoff sim`` at commit 850a76f with lines added to print
+each state's current at three levels, given below in uA (the magnitude
+for UP and DN, and the current of the CPOUT source with its sign for
+neither). They agree to 1.2e-5 uA or better, and DMP at 0.9 V to 0.2 uV.
+
+================  =======  ==============  ==============
+State             CPOUT    Staircase       New bench
+================  =======  ==============  ==============
+UP, normal        0.5 V    49.978426       49.978426
+UP, normal        0.9 V    49.969444       49.969440
+UP, normal        1.3 V    49.945053       49.945048
+DN, normal        0.5 V    49.964877       49.964871
+DN, normal        0.9 V    50.013202       50.013200
+DN, normal        1.3 V    50.026569       50.026569
+UP, fast lock     0.5 V    199.913489      199.913495
+UP, fast lock     0.9 V    199.877710      199.877722
+UP, fast lock     1.3 V    199.780307      199.780307
+DN, fast lock     0.5 V    199.859715      199.859715
+DN, fast lock     0.9 V    200.052886      200.052893
+DN, fast lock     1.3 V    200.106229      200.106234
+neither           0.5 V    0.000070        0.000070
+neither           0.9 V    0.000029        0.000024
+neither           1.3 V    -0.000013       -0.000018
+================  =======  ==============  ==============
+
+The cost of one run is given in the following table, as user CPU seconds
+of one ngspice run on one core at tt, the least of three where three were
+made. The rc stand-in is the block's schematic with the shifters, the
+follower, the fast-lock switch and the four switch pairs replaced by the
+netlists that ``signoff run --only pex`` extracted from them at commit
+850a76f; the follower is taken once with wire resistance and once with
+capacitance only, as signoff/fastlock_cp.toml extracts it.
+
+==============================================  ========  ========  ========
+Run                                             Solver    Nominal   Sample
+==============================================  ========  ========  ========
+staircase, quoted netlist (commit 865249c)      SPARSE    65.6      --
+new bench, schematic                            KLU       9.6       6.7
+new bench, schematic                            SPARSE    9.6       10.7
+new bench, rc stand-in, follower with C only    KLU       31.6      27.9
+new bench, rc stand-in, follower with R and C   KLU       44.2      45.5
+==============================================  ========  ========  ========
+
+On the schematic a nominal run takes 1.7 s to read, 2.1 s for the
+operating point (937 Newton iterations with gmin stepping) and 6.0 s for
+the sweep (2,337 iterations). Three nominal runs took 9.6 s to 11.1 s, so
+the run sits at the 10 s target of architecture section 5.5 on the
+schematic, and a sample is within it. It misses the 15 s target on the
+rc stand-in by a factor of two to three. There each Newton iteration
+costs 4.5 ms in device loading against 1.7 ms on the schematic, with the
+same transistors and 3,674 resistors more. Three attempts on the stand-in
+did not close the gap: the default solver (69 s against 40 s with KLU, on
+the quoted netlist), ngspice's gmin-stepping settings for the operating
+point (1,757 iterations by default, 1,073 with gminsteps=10 and 1,014 with
+gminsteps=20 and noopiter, about 3 s saved) and a supply ramp from zero in
+place of the operating point (3,664 iterations in all against 4,359, no
+time saved).
 
 Pump rows on the schematic
 --------------------------
 
-The figures below are from ``make pump-schematic`` at commit 3cc59bc
-(``signoff sim`` of the pump bench with the locked 20 samples at each
-corner). Every pump row is met on the schematic at every corner and
-sample.
+Until the block is laid out, signoff/fastlock_cp.toml attaches its
+schematic, and the pump rows run on it in CI at tt, ss and ff with the
+locked 20 samples at each. Every pump row is met on the schematic at every
+corner and sample, and each stays on the pending list only because the
+block has no layout yet. The rows are given below.
+
+.. include:: pump_tables.rst
+
+The currents and mismatch in more detail are given in the following table,
+read from the run logs of the same run.
 
 ===============================  ==============  ==============  ==============
 Figure                           tt              ss              ff
 ===============================  ==============  ==============  ==============
 iup_ua, nominal                  49.97           49.94           49.98
 idn_ua, nominal                  50.01           50.01           50.02
-iup_ua, 20 samples               49.06 to 50.83  49.14 to 50.69  48.92 to 50.98
-idn_ua, 20 samples               49.26 to 50.74  49.36 to 50.63  49.13 to 50.88
+iup_ua, 20 samples               48.82 to 50.67  48.93 to 50.54  48.64 to 50.80
+idn_ua, 20 samples               49.42 to 50.96  49.49 to 50.82  49.33 to 51.14
 ratio_up and ratio_dn, nominal   4.000           4.000           4.000
-ratio_up, 20 samples             3.978 to 4.045  3.981 to 4.040  3.974 to 4.053
-ratio_dn, 20 samples             3.985 to 4.012  3.987 to 4.010  3.983 to 4.014
+ratio_up, 20 samples             3.974 to 4.034  3.977 to 4.030  3.969 to 4.040
+ratio_dn, 20 samples             3.985 to 4.016  3.987 to 4.014  3.982 to 4.019
 mismatch_pct, nominal (%)        -0.16           -2.18           -0.19
-mismatch_pct, 20 samples (%)     -1.83 to 1.09   -3.59 to -1.29  -2.14 to 1.30
+mismatch_pct, 20 samples (%)     -2.73 to 1.74   -4.35 to 1.47   -3.18 to 2.06
 mismatch_fl_pct, nominal (%)     -0.16           -2.18           -0.19
-mismatch_fl_pct, 20 samples (%)  -1.67 to 1.07   -3.45 to -1.26  -1.95 to 1.29
-mode_diff_pct, 20 samples (%)    -0.58 to 1.09   -0.50 to 0.95   -0.68 to 1.27
+mismatch_fl_pct, 20 samples (%)  -1.97 to 1.44   -3.71 to 1.21   -2.28 to 1.71
+mode_diff_pct, 20 samples (%)    -0.92 to 0.79   -0.80 to 0.69   -1.08 to 0.91
 ===============================  ==============  ==============  ==============
 
 The nominal mismatch is worst at 1.3 V at every corner, where the UP
@@ -350,12 +458,15 @@ current falls as VDD - CPOUT shrinks. Under mismatch the worst lies at
 current density and their switches the same drop, so on nominal devices
 the two modes' mismatch agrees to 0.001 points and the fast-lock ratio is
 4.000. Mismatch between the UP and UPSU units alone moves the ratio and
-mode_diff_pct.
+mode_diff_pct. The worst sample at ss, -4.35% (sample 14), lies 0.65
+points inside the limit.
 
-Samples 11 and 15 of the locked 20 have the largest magnitude of
-mode_diff_pct at every corner (+1.09% and +1.00% at tt, +0.95% and +0.87%
-at ss, +1.27% and +1.17% at ff). The settle bench runs on these two
-(architecture section 5.5).
+Samples 18 and 5 of the locked 20 have the largest magnitude of
+mode_diff_pct at every corner (-0.92% and +0.79% at tt, -0.80% and +0.69%
+at ss, -1.08% and +0.91% at ff). The settle bench runs on these two
+(architecture section 5.5). Since the netlists carry bare numbers each
+sample draws differently from the same seed, and before that change
+samples 11 and 15 ranked highest.
 
 The headroom of each path is read from the same sweeps as the CPOUT at
 which its current has moved 1% from its value at 0.9 V. Within 0.5 V to
@@ -365,7 +476,7 @@ which its current has moved 1% from its value at 0.9 V. Within 0.5 V to
 Corner  Path             1% point below 0.9 V      1% point above 0.9 V
 ======  ===============  ========================  ========================
 tt      UP, DN, 2 modes  below 0.5 V               above 1.3 V
-ss      UP, 2 modes      below 0.5 V               1.254 V (1.252-1.255 V)
+ss      UP, 2 modes      below 0.5 V               1.254 V (1.252-1.257 V)
 ss      DN, 2 modes      below 0.5 V               above 1.3 V
 ff      UP, DN, 2 modes  below 0.5 V               above 1.3 V
 ======  ===============  ========================  ========================

@@ -9,8 +9,8 @@ and `signoff run signoff/fastlock_cp.toml`:
     .venv/bin/python doc/tables.py
 
 It writes doc/primitives_tables.rst, doc/switch_tables.rst,
-doc/ring_tables.rst, doc/level_shifter_tables.rst and
-doc/fastlock_cp_tables.rst.
+doc/ring_tables.rst, doc/level_shifter_tables.rst, doc/fastlock_cp_tables.rst
+and doc/pump_tables.rst.
 """
 
 import csv
@@ -164,8 +164,9 @@ BLOCK_REPORT = Path("build/signoff/fastlock_cp/report.json")
 BLOCK_VALUES = Path("build/signoff/fastlock_cp/spec/values.csv")
 
 
-def block_tables(sha: str, name: str, cells: list[str], prefixes: tuple[str, ...]) -> list[str]:
-    """The project rows of some cells of the block, one line per condition."""
+def block_tables(sha: str, name: str, cells: list[str], prefixes: tuple[str, ...],
+                 netlists: str = "the extracted cells") -> list[str]:
+    """The rows of some cells of the block, one line per condition."""
     if not BLOCK_REPORT.is_file() or not BLOCK_VALUES.is_file():
         raise SystemExit(f"no sign-off report at {BLOCK_REPORT}; run signoff run signoff/fastlock_cp.toml first")
     report = json.loads(BLOCK_REPORT.read_text())
@@ -173,11 +174,13 @@ def block_tables(sha: str, name: str, cells: list[str], prefixes: tuple[str, ...
         values = [row for row in csv.DictReader(handle) if row["row"].startswith(prefixes)]
     if not values:
         raise SystemExit(f"{BLOCK_VALUES} holds no row starting with {', '.join(prefixes)}")
-    areas = ", ".join(f"{cell} {figure(report['figures'], f'{cell}.area_um2'):.0f} um2" for cell in cells)
+    source = (f"These figures come from ``signoff run signoff/fastlock_cp.toml`` at commit {sha}, "
+              f"report {BLOCK_REPORT}, verdict {report['verdict']}.")
+    if cells:
+        areas = ", ".join(f"{cell} {figure(report['figures'], f'{cell}.area_um2'):.0f} um2" for cell in cells)
+        source += f" The area from LVS is {areas}."
     lines = header(name, f"{BLOCK_REPORT} and {BLOCK_VALUES}") + [
-        f"These figures come from ``signoff run signoff/fastlock_cp.toml`` at commit {sha}, "
-        f"report {BLOCK_REPORT}, verdict {report['verdict']}. The area from LVS is {areas}.", "",
-        "The rows are given in the following table, measured on the extracted cells.", ""]
+        source, "", f"The rows are given in the following table, measured on {netlists}.", ""]
     # one line for the samples of a row at one condition, with their range
     merged: dict[tuple[str, str], list] = {}
     for row in values:
@@ -213,6 +216,8 @@ def main() -> int:
         "level_shifter_tables.rst": block_tables(sha, "level_shifter_tables.rst", ["level_shifter"], ("shifter_",)),
         "fastlock_cp_tables.rst": block_tables(sha, "fastlock_cp_tables.rst", ["follower", "fl_switch"],
                                                ("follower_", "flswitch_")),
+        "pump_tables.rst": block_tables(sha, "pump_tables.rst", [], ("pump_", "ratio_", "mismatch"),
+                                        "the block's schematic"),
     }
     for name, lines in outputs.items():
         (DOC / name).write_text("\n".join(lines))
