@@ -1,17 +1,7 @@
 # ----------------------------------------------------------------------------
 # tables.py : datasheet tables from a sign-off report
 # ----------------------------------------------------------------------------
-"""Write the generated tables of the datasheets from the last sign-off.
-
-Run from the repository root after `signoff run signoff/primitives.toml`
-and `signoff run signoff/fastlock_cp.toml`:
-
-    .venv/bin/python doc/tables.py
-
-It writes doc/primitives_tables.rst, doc/switch_tables.rst,
-doc/ring_tables.rst, doc/level_shifter_tables.rst, doc/fastlock_cp_tables.rst
-and doc/pump_tables.rst.
-"""
+"""Run from the root after both configurations' `signoff run`: .venv/bin/python doc/tables.py"""
 
 import csv
 import json
