@@ -491,7 +491,9 @@ with the block layout.
        rc stand-in of the block a run takes 28 s to 32 s with the follower
        extracted with capacitance only and 44 s to 46 s with wire
        resistance, two to three times the target, after three recorded
-       attempts (datasheet, section 5). ``.ci/run`` on a clean clone at
-       commit ec0cee7, before the netlists carried bare numbers, took
-       2,041 s on 2 cores. Not yet (build step 5): every kind of run timed
-       on the extracted block and the budget redone from those times.
+       attempts (datasheet, section 5). ``.ci/run`` on a clean clone took
+       2,041 s on 2 cores at commit ec0cee7, with quoted netlists, and
+       1,612 s at commit f38b04a, of which fastlock_cp took 1,274 s (its
+       spec rows 843 s and its faults 430 s). Not yet (build step 5): every
+       kind of run timed on the extracted block and the budget redone from
+       those times.

@@ -419,7 +419,9 @@ the quoted netlist), ngspice's gmin-stepping settings for the operating
 point (1,757 iterations by default, 1,073 with gminsteps=10 and 1,014 with
 gminsteps=20 and noopiter, about 3 s saved) and a supply ramp from zero in
 place of the operating point (3,664 iterations in all against 4,359, no
-time saved).
+time saved). In CI on two cores the spec rows of signoff/fastlock_cp.toml
+took 843 s with the 63 pump runs at commit f38b04a, and the whole CI run
+1,612 s.
 
 Pump rows on the schematic
 --------------------------
