@@ -139,6 +139,9 @@ if valid
       let rung = sense[2 * k] * rungs + k - width * sense[2 * k] - 2
       let offset[rung] = 1000 * (v(dmp)[index] - v(cpout)[index])
       let level[rung]  = v(cpout)[index]
+      if abs(level[rung] - wave[2 * k + 1]) gt 1e-6
+        let valid = 0
+      end
     end
     let k = k + 1
   end

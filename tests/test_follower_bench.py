@@ -239,6 +239,18 @@ def test_a_sweep_that_stops_past_the_narrow_span_gives_no_offset(tmp_path):
     assert_absent(output, "offset_wide_mv")
 
 
+# Without its levels vcp holds 0.9 V, and a sweep read there gives no offset.
+def test_a_sweep_off_its_levels_gives_no_offset(tmp_path):
+    text = bench_output.replaced(DECK.read_text(), r"^(xfol\s.*\s)follower$", r"\g<1>stub_follower", "xfol")
+    text = bench_output.replaced(text, r"^alter @vcp\[pwl\].*$", "* no levels for vcp", "levels")
+    text = bench_output.with_stub(text, STUB, {**BASE, "offset": 1, "offset_slope": -15})
+    done = bench_output.run_deck(tmp_path, "follower.sp", text)
+    output = done.stdout + done.stderr
+    for name in OFFSETS:
+        assert_absent(output, name)
+    assert bench_output.figures_of(output, ["idd_ua", "excursion_mv"])
+
+
 def test_an_operating_point_that_fails_fails_the_run(tmp_path):
     with pytest.raises(RuntimeError, match="bench failed"):
         run_text(tmp_path, "stub_stuck", vfail=0.85)

@@ -381,7 +381,8 @@ def test_a_missing_cell_fails(tmp_path):
     (r"^\s*tran \$&period .*$", "  tran $&period"),
     (r"^\s*let mm = 200 \* \(iup_n - idn_n\).*$", "  let mm = 200 * (iup_n - idn_n / (iup_n + idn_n) * inside"),
     (r"^\.param span\s*=.*$", ".param span   = {(levels + 3) * period}"),
-], ids=["netlist", "analysis", "arithmetic", "span"])
+    (r"^alter @vcp\[pwl\].*$", "* no levels for vcp"),
+], ids=["netlist", "analysis", "arithmetic", "span", "levels"])
 def test_a_garbled_line_fails(tmp_path, line, garbled):
     output = failed_output(tmp_path, bench_output.replaced(deck(), line, garbled, "garbled"))
     with pytest.raises(RuntimeError, match="bench failed"):
