@@ -3,7 +3,9 @@
 * The N reference takes 10 uA and the P reference 50 uA, as in the pump.
 * Every output is first held at its reference's drain voltage, so that only
 * the drawn ratio and the mismatch set its current, and then at 0.9 V, where
-* the reference drain is compared with the output drains.
+* the reference drain is compared with the output drains.  The P reference
+* drain is tied to its gate line here, as a low-voltage cascode reference.
+* The bias outputs are printed beside the worst and take no part in it.
 *-----------------------------------------------------------------------------
 
 .param iref_n  = 10u
@@ -13,10 +15,15 @@
 .param vout    = 0.9
 .param hold    = 1
 
+* bias outputs against their reference, from the drawn W/L
+.csparam ratio_bp  = 1
+.csparam ratio_bn  = {1 * 6.4 / 8 / 4}
+.csparam ratio_ibf = {2 * 6.4 / 8 / 4}
+
 vdd vdd 0 {vdd}
 
 * N array and its bias
-xn nref ncas ncas nfeed ndn ndnsu 0 mirror_n_1x5x5x15b_w4l4c0p5_r3
+xn nref ncas ncas nfeed ndn ndnsu nbp 0 mirror_n_1x5x5x15b_w3l5p3c0p5_r3_s1
 in    vdd nref {iref_n}
 encas ncas ncas_i nref 0 1
 vncas ncas_i 0 {dvcas_n}
@@ -24,15 +31,18 @@ bnout nhold 0 v = {hold} * v(nref) + (1 - {hold}) * {vout}
 vmfeed nhold nfeed 0
 vmdn   nhold ndn 0
 vmdnsu nhold ndnsu 0
+vmbp   nhold nbp 0
 
 * P array and its bias
-xp pref pcas pcas pup pupsu vdd mirror_p_4x4x12b_w8l2p4c0p5_r2
+xp pref pref pcas pcas pup pupsu pbn pibf vdd mirror_p_4x4x12b_w8l2p4c0p5_r2_s1x2w6p4_rd
 ip    pref 0 {iref_p}
 epcas pcas pcas_i pref 0 1
 vpcas pcas_i 0 {-dvcas_p}
 bpout phold 0 v = {hold} * v(pref) + (1 - {hold}) * {vout}
 vmup   pup phold 0
 vmupsu pupsu phold 0
+vmbn   pbn phold 0
+vmibf  pibf phold 0
 
 .control
 op
@@ -41,6 +51,9 @@ let err_dn   = 100 * (i(vmdn) / (5 * @in[dc]) - 1)
 let err_dnsu = 100 * (i(vmdnsu) / (15 * @in[dc]) - 1)
 let err_up   = 100 * (i(vmup) / (1 * @ip[dc]) - 1)
 let err_upsu = 100 * (i(vmupsu) / (3 * @ip[dc]) - 1)
+let err_bp   = 100 * (i(vmbp) / (ratio_bp * @in[dc]) - 1)
+let err_bn   = 100 * (i(vmbn) / (ratio_bn * @ip[dc]) - 1)
+let err_ibf  = 100 * (i(vmibf) / (ratio_ibf * @ip[dc]) - 1)
 
 let worst_n = err_feed
 if abs(err_dn) > abs(worst_n)
@@ -62,6 +75,9 @@ let vref_p = v(pref)
 echo "ratio_err_pct = $&worst"
 echo "ratio_err_n_pct = $&worst_n"
 echo "ratio_err_p_pct = $&worst_p"
+echo "ratio_err_bp_pct = $&err_bp"
+echo "ratio_err_bn_pct = $&err_bn"
+echo "ratio_err_ibf_pct = $&err_ibf"
 echo "vref_n = $&vref_n"
 echo "vref_p = $&vref_p"
 

@@ -15,7 +15,7 @@
 vdd vdd 0 {vdd}
 
 * N array and its bias
-xn nref ncas ncas nfeed ndn ndnsu 0 mirror_n_1x5x5x15b_w4l4c0p5_r3
+xn nref ncas ncas nfeed ndn ndnsu nbp 0 mirror_n_1x5x5x15b_w3l5p3c0p5_r3_s1
 in    vdd nref {iref_n}
 encas ncas ncas_i nref 0 1
 vncas ncas_i 0 {dvcas_n}
@@ -23,15 +23,18 @@ bnout nhold 0 v = {hold} * v(nref) + (1 - {hold}) * {vout}
 vmfeed nhold nfeed 0
 vmdn   nhold ndn 0
 vmdnsu nhold ndnsu 0
+vmbp   nhold nbp 0
 
 * P array and its bias
-xp pref pcas pcas pup pupsu vdd mirror_p_4x4x12b_w8l2p4c0p5_r2
+xp pref pref pcas pcas pup pupsu pbn pibf vdd mirror_p_4x4x12b_w8l2p4c0p5_r2_s1x2w6p4_rd
 ip    pref 0 {iref_p}
 epcas pcas pcas_i pref 0 1
 vpcas pcas_i 0 {-dvcas_p}
 bpout phold 0 v = {hold} * v(pref) + (1 - {hold}) * {vout}
 vmup   pup phold 0
 vmupsu pupsu phold 0
+vmbn   pbn phold 0
+vmibf  pibf phold 0
 
 .control
 op

@@ -99,6 +99,7 @@ NWELL_ENCL_PDIFF = 0.18         # difftap.8
 NWELL_SPACE_NDIFF = 0.34        # difftap.9
 NWELL_ENCL_NTAP = 0.18          # difftap.10
 NWELL_SPACE_PTAP = 0.13         # difftap.11
+TAP_REACH = 15.0                # LU.2 / LU.3, diffusion to the nearest tap
 
 # diffusion and tap
 DIFF_WIDTH = 0.15               # difftap.1

@@ -46,15 +46,54 @@ def test_the_top_holds_each_part_once(netlist):
     assert sorted(instances) == sorted([
         "n_array", "p_array", "bias", "shift_up", "shift_dn", "shift_fl",
         "steer_up", "steer_dn", "slow", "sw_up", "sw_upsu", "sw_dn", "sw_dnsu",
-        "follower", "fl_gate"])
+        "follower", "fl_gate", "servo", "sw_rep"])
+
+
+def terminals(body: str, instance: str) -> list[str]:
+    return re.search(rf"^x{instance}\n\+ ([^\n]*)\n", body, flags=re.M).group(1).split()
 
 
 def test_iref_is_the_only_reference(netlist):
+    # IREF flows into the N reference; the servo's tail only takes its gate line
     _, body = subcircuits(netlist)["fastlock_cp"]
-    array = re.search(r"^xn_array\n\+ ([^\n]*)\n", body, flags=re.M).group(1).split()
-    assert array[0] == "IREF"
-    references = [line for line in body.splitlines() if "IREF" in line.split()]
-    assert len(references) == 1
+    assert terminals(body, "n_array")[0] == "IREF"
+    users = sorted(name for name, nets in re.findall(r"^x(\w+)\n\+ ([^\n]*)\n", body, flags=re.M)
+                   if "IREF" in nets.split())
+    assert users == ["n_array", "servo"]
+    ports, servo = subcircuits(netlist)["fastlock_cp_servo"]
+    assert terminals(body, "servo")[ports.index("NG")] == "IREF"
+    assert re.findall(r"^\+ (\S+) NG (\S+) ", servo, flags=re.M) == [("T", "VSS")]
+
+
+# replica and servo: PG must rise with RPL and fall with CPOUT
+
+def test_the_p_reference_feeds_the_replica_node(netlist):
+    cells = subcircuits(netlist)
+    _, body = cells["fastlock_cp"]
+
+    def nets(instance):
+        cell = re.search(rf"^x{instance}\n\+ [^\n]*\n\+ (\S+)", body, flags=re.M).group(1)
+        return dict(zip(cells[cell][0], terminals(body, instance)))
+
+    n_nets, p_nets = nets("n_array"), nets("p_array")
+    assert n_nets["FEED"] == "RPL"
+    assert p_nets["REF"] == "PG" and p_nets["RD"] == "PRD"
+    assert terminals(body, "sw_rep") == ["RPL", "VSS", "PRD", "RPL", "VDD", "VDD"]
+
+
+@pytest.mark.parametrize("device, drain, gate", [
+    ("in_p", "A", "RPL"), ("in_n", "B", "CPOUT"), ("source", "PG", "A"),
+    ("turn", "C", "B"), ("sink_c", "C", "C"), ("sink", "PG", "C"),
+])
+def test_servo_senses_in_the_right_sense(netlist, device, drain, gate):
+    _, servo = subcircuits(netlist)["fastlock_cp_servo"]
+    d, g = re.search(rf"^xm_{device}\n\+ (\S+) (\S+) ", servo, flags=re.M).groups()
+    assert (d, g) == (drain, gate)
+
+
+def test_servo_resistor_joins_rpl_to_dmp(netlist):
+    _, servo = subcircuits(netlist)["fastlock_cp_servo"]
+    assert re.search(r"^xr_s\n\+ RPL DMP VSS \n\+ sky130_fd_pr__res_xhigh_po_0p35\n", servo, flags=re.M)
 
 
 def test_the_start_up_feed_is_turned_off_by_vcn(netlist):

@@ -11,16 +11,24 @@ import pytest
 
 from fusedcells import cells, tech
 from fusedcells.primitives import mirror_array
+from fusedcells.primitives.mirror_array import MirrorDevice
 from fusedcells.views import netlist_text
 
 SPEC = cells.N_ARRAY
+ALONE = replace(SPEC, bias=(), bias_w=None)
+PUMPS = {"n": cells.N_ARRAY, "p": cells.P_ARRAY}
 MIRROR_FINGERS = ("ma", "mb")
 CASCODE_FINGERS = ("ca", "cb")
 
 
 @pytest.fixture(scope="module")
-def array():
-    return mirror_array.build(SPEC)
+def pumps():
+    return {key: mirror_array.build(spec) for key, spec in PUMPS.items()}
+
+
+@pytest.fixture(scope="module")
+def array(pumps):
+    return pumps["n"]
 
 
 def split_instance(name):
@@ -83,6 +91,86 @@ def test_pump_cascode_biases():
     assert biases == {"REF": "CAS", "FEED": "CAS", "DN": "CAS", "DNSU": "CASSU"}
 
 
+# bias outputs beside the array
+
+BIAS = [(key, device) for key, spec in PUMPS.items() for device in spec.bias]
+BIAS_IDS = [f"{key}-{device.name}" for key, device in BIAS]
+
+
+@pytest.mark.parametrize("key, device", BIAS, ids=BIAS_IDS)
+def test_bias_instances_and_width(pumps, key, device):
+    fingers = active_fingers(pumps[key].circuit, device.name)
+    assert len(fingers) == 4 * device.units
+    assert {mos.w for mos in fingers} == {PUMPS[key].bias_width}
+
+
+@pytest.mark.parametrize("key, device", BIAS, ids=BIAS_IDS)
+def test_bias_gates_and_drains(pumps, key, device):
+    spec = PUMPS[key]
+    for mos in active_fingers(pumps[key].circuit, device.name):
+        finger = split_instance(mos.name)[2]
+        if finger in MIRROR_FINGERS:
+            assert mos.g == spec.reference, mos.name
+        else:
+            assert mos.g == device.cascode_gate, mos.name
+            assert mos.d == device.name, mos.name
+
+
+@pytest.mark.parametrize("key", PUMPS)
+def test_bias_ports_and_pins(pumps, key):
+    spec, array = PUMPS[key], pumps[key]
+    drain = [spec.reference_drain] if spec.reference_drain else []
+    assert array.circuit.ports == ([spec.reference] + drain + spec.cascode_nets + spec.outputs
+                                   + spec.bias_outputs + [spec.body])
+    diffusion = array.canvas.layer_bbox(tech.DIFF)
+    for net in spec.bias_outputs:
+        [(metal, box)] = array.canvas.pins[net]
+        assert metal == "met1" and box[0] > diffusion[2], net
+
+
+@pytest.mark.parametrize("key", PUMPS)
+def test_bias_stripe_has_no_dummies(pumps, key):
+    stripe = [mos for mos in pumps[key].circuit.devices if "_s" in mos.name and mos.name.startswith("s_")]
+    assert stripe == []
+    bias = [mos for mos in pumps[key].circuit.devices if split_instance(mos.name)[0] in PUMPS[key].bias_outputs]
+    assert {mos.g for mos in bias} <= {PUMPS[key].reference} | set(PUMPS[key].cascode_nets)
+
+
+# reference drain brought out
+
+def test_p_reference_drains_on_its_own_port(pumps):
+    spec = PUMPS["p"]
+    assert spec.reference_drain == "RD"
+    for mos in active_fingers(pumps["p"].circuit, spec.reference):
+        finger = split_instance(mos.name)[2]
+        assert mos.g == (spec.reference if finger in MIRROR_FINGERS else "CAS"), mos.name
+        if finger in CASCODE_FINGERS:
+            assert mos.d == "RD", mos.name
+    assert "RD" in pumps["p"].canvas.pins
+
+
+def test_n_reference_stays_a_diode(array):
+    for mos in active_fingers(array.circuit, "REF"):
+        if split_instance(mos.name)[2] in CASCODE_FINGERS:
+            assert mos.d == "REF", mos.name
+
+
+def test_reference_drain_changes_name():
+    assert replace(SPEC, reference_drain="RD").cell_name() == SPEC.cell_name() + "_rd"
+
+
+@pytest.mark.parametrize("net", ["DN", "CAS", "B", "REF", "BP"])
+def test_reference_drain_on_a_used_net_refused(net):
+    with pytest.raises(ValueError, match="repeats"):
+        mirror_array.build(replace(SPEC, reference_drain=net))
+
+
+@pytest.mark.parametrize("key", PUMPS)
+def test_bias_left_out_of_placement(pumps, key):
+    placed = {name for row in pumps[key].placement.grid for name in row}
+    assert not placed & set(PUMPS[key].bias_outputs)
+
+
 # one finger per netlist instance
 
 def test_netlist_instances_are_single_fingers(array):
@@ -96,13 +184,18 @@ def test_netlist_instances_are_single_fingers(array):
 
 # centroids in layout coordinates
 
-def test_layout_centroids_within_bound(array):
+@pytest.mark.parametrize("key", PUMPS)
+def test_layout_centroids_within_bound(pumps, key):
     # The uncontacted nodes of a unit are labelled and sit symmetrically
-    # about its drain, so their mean is the unit's centre.
+    # about its drain, so their mean is the unit's centre.  The bias units
+    # stay out of the centroid and out of the array's centre.
+    array = pumps[key]
+    spec = PUMPS[key]
+    names = {device.name for device in spec.devices}
     spots = {}
     for shape in array.canvas.shapes(tech.DIFF_LABEL).each():
         device, cell, node = split_instance(shape.text_string)
-        if node in ("xa", "xb"):
+        if device in names and node in ("xa", "xb"):
             spots.setdefault(device, []).append((shape.text_pos.x, shape.text_pos.y))
     every = [spot for device_spots in spots.values() for spot in device_spots]
     xs = sorted({x for x, _ in every})
@@ -114,7 +207,7 @@ def test_layout_centroids_within_bound(array):
     centre_x = Fraction(sum(x for x, _ in every), len(every))
     centre_y = Fraction(sum(y for _, y in every), len(every))
 
-    for device in SPEC.devices:
+    for device in spec.devices:
         own = spots[device.name]
         assert len(own) == 2 * device.units
         offset_x = Fraction(sum(x for x, _ in own), len(own)) - centre_x
@@ -126,13 +219,34 @@ def test_layout_centroids_within_bound(array):
 # cell names
 
 def test_cell_name_of_n_array(array):
-    assert SPEC.cell_name() == "mirror_n_1x5x5x15b_w4l4c0p5_r3"
+    assert ALONE.cell_name() == "mirror_n_1x5x5x15b_w3l5p3c0p5_r3"
+    assert SPEC.cell_name() == "mirror_n_1x5x5x15b_w3l5p3c0p5_r3_s1"
     assert array.name == SPEC.cell_name()
+
+
+def test_cell_name_of_p_array(pumps):
+    assert pumps["p"].name == "mirror_p_4x4x12b_w8l2p4c0p5_r2_s1x2w6p4_rd"
 
 
 @pytest.mark.parametrize("change", [{"w": SPEC.w + 0.5}, {"l": SPEC.l / 2}, {"cascode_l": 1.0}, {"rows": 1}])
 def test_size_changes_name(change):
     assert replace(SPEC, **change).cell_name() != SPEC.cell_name()
+
+
+@pytest.mark.parametrize("change", [
+    {"bias": ()},
+    {"bias": (MirrorDevice("BP", 3),)},
+    {"bias": (MirrorDevice("BP", 1), MirrorDevice("BQ", 1))},
+    {"bias": (MirrorDevice("BP", 2, cascode_gate="CASSU"),)},
+    {"bias_w": SPEC.w - 0.5},
+])
+def test_bias_changes_name(change):
+    assert replace(SPEC, **change).cell_name() != SPEC.cell_name()
+
+
+def test_bias_width_of_the_array_adds_no_size():
+    assert replace(SPEC, bias_w=None).cell_name() == SPEC.cell_name()
+    assert replace(SPEC, bias_w=SPEC.w - 0.5).cell_name().endswith("_s1w2p5")
 
 
 def test_cascode_grouping_changes_name():
@@ -141,6 +255,18 @@ def test_cascode_grouping_changes_name():
 
 
 # refused specs
+
+@pytest.mark.parametrize("change, message", [
+    ({"bias": (MirrorDevice("DN", 2),)}, "repeat"),
+    ({"bias": (MirrorDevice("BP", 1), MirrorDevice("BP", 1))}, "repeat"),
+    ({"bias_w": 0.4}, "below"),
+    ({"bias_w": SPEC.w + 1.0}, "above"),
+    ({"bias": (MirrorDevice("BP", 2, cascode_gate="CASX"),)}, "none of the array's"),
+], ids=["array name", "bias name", "narrow", "wide", "cascode net"])
+def test_bad_bias_refused(change, message):
+    with pytest.raises(ValueError, match=message):
+        mirror_array.build(replace(SPEC, **change))
+
 
 def test_unknown_device_kind_refused():
     with pytest.raises(ValueError, match="unknown device kind 'nokit_fet'.*nfet_01v8"):

@@ -20,7 +20,10 @@ def test_gate_area_by_hand(array):
     units = sum(device.units for device in spec.devices)
     half_dummies = 2 * spec.rows
     per_unit = 2 * spec.w * (spec.l + spec.cascode_l)
-    assert array.canvas.gate_area() == pytest.approx((units + half_dummies / 2) * per_unit)
+    bias_units = sum(device.units for device in spec.bias)
+    per_bias_unit = 2 * spec.bias_width * (spec.l + spec.cascode_l)
+    bias_area = bias_units * per_bias_unit
+    assert array.canvas.gate_area() == pytest.approx((units + half_dummies / 2) * per_unit + bias_area)
 
 
 def test_netlist_has_one_subcircuit_with_the_ports(array):

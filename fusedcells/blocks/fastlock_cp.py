@@ -3,17 +3,23 @@
 # ----------------------------------------------------------------------------
 """Schematic of the block fastlock_cp, through Hdl21.
 
-IREF (10 uA) is sunk by the N array's reference.  The N array's FEED output
-sinks 40 uA from the P array's reference, and both references are
-low-voltage cascode references.  DN, DNSU, UP and UPSU are the legs.  The
-cascode gates come from two diodes on bias outputs of the arrays: the N
+IREF (10 uA) is sunk by the N array's reference, a low-voltage cascode
+reference.  DN, DNSU, UP and UPSU are the legs.  The P array's reference is
+not diode-connected.  Its drain runs through a copy of the UP switch, held
+on, to the replica node RPL, which the N array's FEED output drains with
+50 uA.  The servo holds RPL at CPOUT by moving the P gate line PG, so the P
+reference carries FEED's current with its drain where UP's is, and UP
+equals DN over the whole CPOUT range, also where the UP cascode leaves
+saturation.
+
+The cascode gates come from two diodes on the arrays' bias outputs: the N
 cascode gate VCN from an nfet diode fed by the P array's BN output, and the
 P cascode gate VCP from a pfet diode drained by the N array's BP output.
 That loop has a state without current.  A start-up circuit senses VCN: while
 VCN is below an nfet threshold, a weak pfet pulls the node START high and an
 nfet from VDD feeds VCN; once the loop runs, VCN holds START low and the
-feed is off.  The follower's bias current comes from the P
-array's IBF output.
+feed is off.  The follower's bias current comes from the P array's IBF
+output, and the servo's tail sits on the N gate line.
 
 The speed-up cascode gates VCNSU and VCPSU are switched between the cascode
 gate line and the rail by FL, through transmission gates and pull devices
@@ -23,19 +29,17 @@ steered to DMP while FL is low.  The normal pairs take the shifters'
 outputs directly.  DMP follows CPOUT through the follower, and the FL
 transmission gate joins CPOUT to RZ.
 
-The bias, the speed-up gating and the FL drivers are schematic cells of this
-module until the block layout draws them (build step 5).  The two arrays
-below carry the bias units and are not yet signed off in primitives.toml,
-so the block is not yet part of the build.
+The bias, the servo, the speed-up gating and the FL drivers are schematic
+cells of this module until the block layout draws them (build step 5).
 """
 
+import math
 from dataclasses import dataclass
 
 import hdl21 as h
 
 from .. import cells
 from ..primitives import mirror_array, switch_pair
-from ..primitives.mirror_array import MirrorDevice, MirrorSpec
 from ..primitives.netlist import Circuit
 from ..primitives.switch_pair import SwitchSpec
 from . import fl_switch, follower, level_shifter
@@ -46,26 +50,6 @@ PORTS = ["VDD", "VDDL", "VSS", "IREF", "UP_L", "DN_L", "FL_L", "CPOUT", "RZ"]
 # contacted diffusion beside a gate, for the junctions of devices not drawn yet
 END = 0.29
 
-# Arrays with bias units.  The N unit carries 10 uA; FEED's 40 uA makes the
-# P unit 10 uA too, so BN gives the N cascode diode 10 uA and IBF the
-# follower its 20 uA.  Three rows let single-unit devices sit at the centre.
-# At ss with CPOUT at 1.3 V the UP cascode is crushed and the P mirror's
-# own saturation sets the mismatch; the P fingers are 1.6 um long, where
-# exploratory runs on nominal devices read -2.2% against -3.4% at 2.4 um.
-N_ARRAY = MirrorSpec(
-    kind="nfet_01v8", w=4.0, l=4.0, cascode_l=0.5, rows=3,
-    devices=(MirrorDevice("REF", 1), MirrorDevice("FEED", 4), MirrorDevice("DN", 5),
-             MirrorDevice("DNSU", 15, cascode_gate="CASSU"), MirrorDevice("BP", 2)),
-)
-
-P_ARRAY = MirrorSpec(
-    kind="pfet_01v8", w=6.4, l=1.6, cascode_l=0.5, rows=3,
-    devices=(MirrorDevice("REF", 4), MirrorDevice("UP", 5),
-             MirrorDevice("UPSU", 15, cascode_gate="CASSU"), MirrorDevice("BN", 1),
-             MirrorDevice("IBF", 2)),
-)
-
-
 @dataclass(frozen=True)
 class Sizing:
     """Devices of the pump that are not in a signed-off cell, and the cells' sizes."""
@@ -74,8 +58,16 @@ class Sizing:
     dn: SwitchSpec = cells.SWITCHES[2]
     dnsu: SwitchSpec = cells.SWITCHES[3]
     # cascode gate diodes, (w, l, fingers)
-    diode_n: tuple = (2.0, 4.0, 1)
-    diode_p: tuple = (5.4, 1.6, 1)
+    diode_n: tuple = (1.5, 5.3, 1)
+    diode_p: tuple = (4.0, 2.4, 1)
+    # P gate servo: input pair, tail on the N gate line, loads, output devices, (w, l)
+    servo_pair: tuple = (4.0, 1.0)
+    servo_tail: tuple = (3.0, 5.3)
+    servo_load: tuple = (4.0, 1.0)
+    servo_source: tuple = (0.8, 1.0)
+    servo_sink: tuple = (1.0, 2.0)
+    # replica node to DMP, xhigh poly of 0.35 um, length in um
+    servo_r: float = 8.75
     # start-up: VCN sense nfet, START pull-up pfet and VCN feed nfet, (w, l)
     sense: tuple = (1.0, 1.0)
     pullup: tuple = (0.42, 4.0)
@@ -126,6 +118,33 @@ def bias(size: Sizing) -> Circuit:
     return circuit
 
 
+def servo(size: Sizing) -> Circuit:
+    """P gate line PG from the replica node RPL against CPOUT.
+
+    A symmetrical OTA whose output sources a fifth of the RPL side's load
+    current and sinks a fifth of the CPOUT side's, so PG rises with RPL.
+    The resistor from RPL to DMP makes RPL a low-impedance node, so the
+    loop has one dominant pole, at PG with the P array's gates.
+    """
+    circuit = Circuit(f"{NAME}_servo", ["RPL", "DMP", "CPOUT", "PG", "NG", "VDD", "VSS"])
+    circuit.resistor("s", "RPL", "DMP", "VSS", size.servo_r)
+    w, l = size.servo_pair
+    _mos(circuit, "in_p", "nfet_01v8_lvt", "A", "RPL", "T", "VSS", w, l)
+    _mos(circuit, "in_n", "nfet_01v8_lvt", "B", "CPOUT", "T", "VSS", w, l)
+    w, l = size.servo_tail
+    _mos(circuit, "tail", "nfet_01v8", "T", "NG", "VSS", "VSS", w, l)
+    w, l = size.servo_load
+    _mos(circuit, "load_a", "pfet_01v8_lvt", "A", "A", "VDD", "VDD", w, l)
+    _mos(circuit, "load_b", "pfet_01v8_lvt", "B", "B", "VDD", "VDD", w, l)
+    ws, _ = size.servo_source
+    _mos(circuit, "source", "pfet_01v8_lvt", "PG", "A", "VDD", "VDD", ws, l)
+    _mos(circuit, "turn", "pfet_01v8_lvt", "C", "B", "VDD", "VDD", ws, l)
+    w, l = size.servo_sink
+    _mos(circuit, "sink_c", "nfet_01v8", "C", "C", "VSS", "VSS", w, l)
+    _mos(circuit, "sink", "nfet_01v8", "PG", "C", "VSS", "VSS", w, l)
+    return circuit
+
+
 def steer(size: Sizing) -> Circuit:
     """Y = A and EN, YB = not Y, at 1.8 V: a nand and an inverter."""
     circuit = Circuit(f"{NAME}_steer", ["A", "EN", "Y", "YB", "VDD", "VSS"])
@@ -148,6 +167,38 @@ def slow(size: Sizing) -> Circuit:
     _mos(circuit, "flbs_p", "pfet_01v8", "FLBS", "FL", "VDD", "VDD", wp, l)
     _mos(circuit, "flbs_n", "nfet_01v8", "FLBS", "FL", "VSS", "VSS", wn, l)
     return circuit
+
+
+# ----------------------------------------------------------------------------
+# Bias currents by hand
+# ----------------------------------------------------------------------------
+
+def hand_bias_ua(iref_ua: float = 10.0, n_spec=None, p_spec=None) -> dict:
+    """Each bias output's current from IREF and the drawn W/L ratios.
+
+    The N unit carries IREF over the N reference's units, FEED sets the P
+    reference, and a bias unit scales by its finger width over the array's.
+    """
+    n_spec = n_spec or cells.N_ARRAY
+    p_spec = p_spec or cells.P_ARRAY
+    n_units = {device.name: device.units * n_spec.bias_width / n_spec.w for device in n_spec.bias}
+    p_units = {device.name: device.units * p_spec.bias_width / p_spec.w for device in p_spec.bias}
+    n_unit = iref_ua / n_spec.devices[0].units
+    feed = n_unit * next(device.units for device in n_spec.devices if device.name == "FEED")
+    p_unit = feed / p_spec.devices[0].units
+    return {"ivcn_ua": p_unit * p_units["BN"], "ivcp_ua": n_unit * n_units["BP"], "ibf_ua": p_unit * p_units["IBF"]}
+
+
+def bias_misses(measured: dict, hand: dict, tolerance: float = 0.10) -> list[str]:
+    """Bias currents more than tolerance off their hand values, or not read."""
+    misses = []
+    for name, expected in hand.items():
+        value = measured.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            misses.append(f"{name}: not read ({value!r})")
+        elif abs(value / expected - 1) > tolerance:
+            misses.append(f"{name}: {value:.4g} uA against {expected:.4g} uA by hand")
+    return misses
 
 
 # ----------------------------------------------------------------------------
@@ -174,8 +225,8 @@ def _connect(module: h.Module, signals: dict, name: str, of: h.Module, ports: li
 
 def build(size: Sizing = SIZING, n_array=None, p_array=None) -> Schematic:
     """The block's schematic, one Hdl21 module holding every cell once."""
-    n_spec = n_array or N_ARRAY
-    p_spec = p_array or P_ARRAY
+    n_spec = n_array or cells.N_ARRAY
+    p_spec = p_array or cells.P_ARRAY
     parts = {
         "n": mirror_array.build(n_spec).circuit,
         "p": mirror_array.build(p_spec).circuit,
@@ -187,6 +238,7 @@ def build(size: Sizing = SIZING, n_array=None, p_array=None) -> Schematic:
         "fl": fl_switch.build().circuit,
         "shifter": level_shifter.build().circuit,
         "bias": bias(size),
+        "servo": servo(size),
         "steer": steer(size),
         "slow": slow(size),
     }
@@ -202,10 +254,15 @@ def build(size: Sizing = SIZING, n_array=None, p_array=None) -> Schematic:
         _connect(module, signals, name, modules[circuit.name], circuit.ports, nets)
 
     # arrays: every output named as the net it feeds
-    place("n_array", "n", {"REF": "IREF", "CAS": "VCN", "CASSU": "VCNSU", "FEED": "PREF",
+    place("n_array", "n", {"REF": "IREF", "CAS": "VCN", "CASSU": "VCNSU", "FEED": "RPL",
                            "DN": "SDN", "DNSU": "SDNSU", "BP": "VCP", "B": "VSS"})
-    place("p_array", "p", {"REF": "PREF", "CAS": "VCP", "CASSU": "VCPSU", "UP": "SUP",
+    place("p_array", "p", {"REF": "PG", "RD": "PRD", "CAS": "VCP", "CASSU": "VCPSU", "UP": "SUP",
                            "UPSU": "SUPSU", "BN": "VCN", "IBF": "IBF", "B": "VDD"})
+
+    # P reference through a copy of the UP switch, held on, to the replica node
+    place("sw_rep", "up", {"S": "PRD", "DA": "RPL", "GA": "VSS", "DB": "RPL", "GB": "VDD", "B": "VDD"})
+    place("servo", "servo", {"RPL": "RPL", "DMP": "DMP", "CPOUT": "CPOUT", "PG": "PG", "NG": "IREF",
+                             "VDD": "VDD", "VSS": "VSS"})
     place("bias", "bias", {"VCN": "VCN", "VCP": "VCP", "VCNSU": "VCNSU", "VCPSU": "VCPSU",
                            "FLS": "FLS", "FLBS": "FLBS", "VDD": "VDD", "VSS": "VSS"})
 

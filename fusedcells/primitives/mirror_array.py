@@ -10,9 +10,19 @@ units share their source, which is the body net.  The first device is the
 reference, a low-voltage cascode reference whose drain is the mirror gate net.
 Every row ends in a half-unit dummy at both sides, and grid cells that the
 placer leaves free hold dummy units.  All dummy gates are tied to the body.
+With a reference drain net the reference is not diode-connected, and its
+drain leaves on a port of its own, for a reference that is servoed from
+outside the array.
+
+Bias outputs are units of the same lengths outside the centroid placement,
+drawn as a short stripe of their own to the right of the bottom row, without
+dummies, since their accuracy matters little.  They share that row's gate bar
+bus and cascode buses, and their drains leave on met1 pins at the right side
+of the cell.
 """
 
 from dataclasses import dataclass
+from numbers import Integral
 
 from .. import tech
 from ..draw import routing
@@ -22,6 +32,16 @@ from ..draw.mos import Finger, Region, Stripe, draw_stripe, layout_stripe
 from ..tech import device_kind, snap
 from . import centroid
 from .netlist import Circuit, junction, size_tag
+
+TAP_GAP = 0.55                  # row extents to tap stripe
+PIN_GAP = 0.3                   # diffusion to the trunks and the bias pins
+TAP_OVERHANG = 0.3              # tap stripes beyond the bias stripe
+
+# the implant and threshold layers of the two stripes stay apart
+BIAS_GAP = snap(2 * max(tech.SDM_ENCL, tech.VT_ENCL_GATE) + max(tech.SDM_SPACE, tech.VT_SPACE))
+
+# via1 centre to the end of the met1 strip it lands on
+VIA_REACH = snap(tech.VIA1_SIZE / 2 + tech.M1_ENCL_VIA1_END)
 
 
 @dataclass(frozen=True)
@@ -40,6 +60,9 @@ class MirrorSpec:
     rows: int
     cascode_l: float | None = 0.5
     body: str = "B"
+    bias: tuple = ()             # MirrorDevice outside the centroid placement
+    bias_w: float | None = None  # finger width of the bias units, the array's by default
+    reference_drain: str | None = None  # the reference's drain net, its gate net by default
 
     @property
     def reference(self) -> str:
@@ -60,19 +83,42 @@ class MirrorSpec:
         return [device.name for device in self.devices[1:]]
 
     @property
+    def bias_outputs(self) -> list[str]:
+        return [device.name for device in self.bias]
+
+    @property
+    def bias_width(self) -> float:
+        return self.w if self.bias_w is None else self.bias_w
+
+    @property
+    def reference_net(self) -> str:
+        return self.reference_drain or self.reference
+
+    @property
     def ports(self) -> list[str]:
-        return [self.reference] + self.cascode_nets + self.outputs + [self.body]
+        drain = [self.reference_drain] if self.reference_drain else []
+        return [self.reference] + drain + self.cascode_nets + self.outputs + self.bias_outputs + [self.body]
 
     def cell_name(self) -> str:
         polarity = device_kind(self.kind).polarity
         vt = "lvt" if self.kind.endswith("_lvt") else ""
         # a device on the second or a later cascode gate net is marked b, c, ...
         marks = {net: "" if k == 0 else chr(ord("a") + k) for k, net in enumerate(self.cascode_nets)}
-        counts = "x".join(f"{device.units}{marks.get(device.cascode_gate, '')}" for device in self.devices)
+
+        def counts(devices):
+            return "x".join(f"{device.units}{marks.get(device.cascode_gate, '')}" for device in devices)
+
         size = f"w{size_tag(self.w)}l{size_tag(self.l)}"
         if self.cascode_l is not None:
             size += f"c{size_tag(self.cascode_l)}"
-        return f"mirror_{polarity}{vt}_{counts}_{size}_r{self.rows}"
+        name = f"mirror_{polarity}{vt}_{counts(self.devices)}_{size}_r{self.rows}"
+        if self.bias:
+            name += f"_s{counts(self.bias)}"
+            if self.bias_width != self.w:
+                name += f"w{size_tag(self.bias_width)}"
+        if self.reference_drain:
+            name += "_rd"
+        return name
 
 
 def check_spec(spec: MirrorSpec) -> None:
@@ -85,10 +131,39 @@ def check_spec(spec: MirrorSpec) -> None:
     nets = set(names) | set(spec.cascode_nets) | {spec.body}
     if len(nets) != len(names) + len(spec.cascode_nets) + 1:
         raise ValueError("device, cascode gate and body nets must all differ")
+    if spec.reference_drain is not None:
+        if spec.reference_drain in nets or spec.reference_drain in spec.bias_outputs:
+            raise ValueError(f"reference drain {spec.reference_drain} repeats a net of the array")
+        nets.add(spec.reference_drain)
     if spec.l < kind.min_l or spec.w < kind.min_w:
         raise ValueError(f"{spec.w}/{spec.l} is below the smallest {kind.name}")
     if spec.cascode_l is not None and spec.cascode_l < kind.min_l:
         raise ValueError(f"cascode length {spec.cascode_l} is below {kind.min_l} um")
+    buses = len(names) + 1
+    if spec.w / buses < routing.BUS + tech.M2_SPACE:
+        raise ValueError(f"finger width {spec.w} um can't carry {buses} met2 buses")
+    if spec.bias:
+        _check_bias(spec, kind, nets)
+
+
+def _check_bias(spec: MirrorSpec, kind, nets: set) -> None:
+    names = spec.bias_outputs
+    if len(set(names)) != len(names) or set(names) & nets:
+        raise ValueError(f"bias device names {names} repeat each other or a net of the array")
+    for device in spec.bias:
+        if isinstance(device.units, bool) or not isinstance(device.units, Integral) or device.units <= 0:
+            raise ValueError(f"bias device {device.name}: unit count {device.units!r} is not a positive integer")
+        if spec.cascode_l is not None and device.cascode_gate not in spec.cascode_nets:
+            raise ValueError(f"bias device {device.name}: cascode gate {device.cascode_gate} "
+                             f"is none of the array's {spec.cascode_nets}")
+    width = spec.bias_width
+    if width < kind.min_w:
+        raise ValueError(f"bias finger width {width} um is below {kind.min_w} um for {kind.name}")
+    # a wider stripe would run into the cascode buses above the bottom row
+    if width > spec.w:
+        raise ValueError(f"bias finger width {width} um is above the array's {spec.w} um")
+    if width / len(names) < routing.BUS + tech.M2_SPACE:
+        raise ValueError(f"bias finger width {width} um can't carry {len(names)} met2 buses")
 
 
 # ----------------------------------------------------------------------------
@@ -113,93 +188,202 @@ def build(spec: MirrorSpec) -> MirrorArray:
     name = spec.cell_name()
     canvas = Canvas(name)
     circuit = Circuit(name, spec.ports, body=spec.body)
-    cascode_of = {device.name: device.cascode_gate for device in spec.devices}
-    gate = spec.reference
-    body = spec.body
-    cascode = spec.cascode_l is not None
-    lc = spec.cascode_l
-    w, lm = spec.w, spec.l
 
-    drains = [body] + [device.name for device in spec.devices]     # buses over the diffusion
-    n_bus = len(drains)
-    if w / n_bus < routing.BUS + tech.M2_SPACE:
-        raise ValueError(f"finger width {w} um can't carry {n_bus} met2 buses")
-    cascode_nets = spec.cascode_nets
-    top_extent = routing.CONTACT_OFFSET + routing.BUS_PITCH * max(len(cascode_nets) - 1, 0) + routing.BUS / 2
-    bottom_extent = routing.BAR_GAP + routing.BAR_HEIGHT + 0.02
-    row_pitch = snap(w + top_extent + bottom_extent + 0.45)
-
-    tap_gap = 0.55
-    y_first = snap(routing.TAP_HEIGHT + tap_gap + bottom_extent)
-    stripes = []
-    for row_index, row in enumerate(placement.grid):
-        y0 = snap(y_first + row_index * row_pitch)
-        stripe, units = _row_items(kind, w, lm, lc, row, row_index, body, gate, cascode_of)
-        stripe.x0, stripe.y0 = 0.0, y0
-        _poly_extents(stripe, units)
-        draw_stripe(canvas, stripe)
-        stripes.append((stripe, units))
-        _row_gates(canvas, stripe, units, cascode, cascode_nets)
-        _row_schematic(circuit, kind, w, stripe)
-
+    row_ys, tap_ys = _heights(spec)
+    stripes = _draw_rows(canvas, circuit, kind, spec, placement, row_ys)
     x_end = max(stripe.x1 for stripe, _ in stripes)
+    bias = _draw_bias(canvas, circuit, kind, spec, stripes[0][0], x_end) if spec.bias else None
+    x_right = bias.x1 if bias else x_end
 
-    # buses over the diffusion and beside it
-    buses: dict[str, list[float]] = {}
-    for stripe, units in stripes:
-        for k, net in enumerate(drains):
-            y = snap(stripe.y0 + w * (k + 0.5) / n_bus)
-            buses.setdefault(net, []).append(y)
-            for region in stripe.regions:
-                if region.contacted and region.net == net:
-                    routing.drop(canvas, region.center, y)
-        buses[gate].append(units["bar_y"])
-        for k, net in enumerate(cascode_nets):
-            buses.setdefault(net, []).append(snap(stripe.y1 + routing.CONTACT_OFFSET + k * routing.BUS_PITCH))
+    buses = _row_buses(canvas, spec, stripes, x_end, x_right)
 
     # trunks at the left, the body innermost
-    trunk_nets = [body, gate] + cascode_nets + spec.outputs
-    trunk_x = {net: snap(-0.3 - routing.BUS / 2 - k * routing.BUS_PITCH) for k, net in enumerate(trunk_nets)}
-
-    # taps below and above the array
-    tap_x0 = snap(trunk_x[body] - routing.BUS / 2)
-    bottom_tap_y = snap(routing.TAP_HEIGHT / 2)
-    top_tap_y = snap(stripes[-1][0].y1 + top_extent + tap_gap + routing.TAP_HEIGHT / 2)
-    for y in (bottom_tap_y, top_tap_y):
-        strip = routing.tap_stripe(canvas, kind.polarity, tap_x0 + 0.2, x_end, y)
-        canvas.rect(tech.MET1, tap_x0, strip[1], strip[0] + 0.1, strip[3])
-
-    for net, ys in buses.items():
-        for y in ys:
-            routing.hbus(canvas, trunk_x[net] - routing.BUS / 2, x_end, y)
-            routing.drop(canvas, trunk_x[net], y)
-    for net in trunk_nets:
-        ys = buses.get(net, [])
-        if net == body:
-            ys = ys + [bottom_tap_y, top_tap_y]
-        low, high = min(ys) - routing.BUS / 2, max(ys) + routing.BUS / 2
-        x = trunk_x[net]
-        canvas.pin("met1", net, x - routing.BUS / 2, low, x + routing.BUS / 2, high)
-
-    # wells
+    drain = [spec.reference_drain] if spec.reference_drain else []
+    trunk_nets = [spec.body, spec.reference] + drain + spec.cascode_nets + spec.outputs
+    trunk_x = {net: snap(-PIN_GAP - routing.BUS / 2 - k * routing.BUS_PITCH) for k, net in enumerate(trunk_nets)}
+    # past the bias stripe's end region, whose met1 ties down to the bottom tap
+    tap_end = snap(x_right + TAP_OVERHANG) if bias else x_right
+    taps = _draw_taps(canvas, kind, tap_ys, trunk_x[spec.body], tap_end)
+    if bias:
+        _tie_to_tap(canvas, spec, bias, taps[0][1])
+    _draw_trunks(canvas, spec, buses, trunk_x, [y for y, _ in taps])
+    if bias:
+        _draw_bias_outputs(canvas, spec, bias)
     if kind.polarity == "p":
-        box = canvas.layer_bbox(tech.DIFF)
-        taps = canvas.layer_bbox(tech.TAP)
-        x0 = min(box[0], taps[0]) - 0.2
-        y0 = min(box[1], taps[1]) - 0.2
-        x1 = max(box[2], taps[2]) + 0.2
-        y1 = max(box[3], taps[3]) + 0.2
-        canvas.rect(tech.NWELL, x0, y0, x1, y1)
+        _draw_well(canvas)
 
     canvas.normalize()
     return MirrorArray(spec, name, canvas, circuit, placement)
 
 
 # ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+def _extents(spec: MirrorSpec) -> tuple[float, float]:
+    """Room above a row's diffusion for its bridges and buses, and below it for the bar."""
+    top = routing.CONTACT_OFFSET + routing.BUS_PITCH * max(len(spec.cascode_nets) - 1, 0) + routing.BUS / 2
+    bottom = routing.BAR_GAP + routing.BAR_HEIGHT + 0.02
+    return top, bottom
+
+
+def _heights(spec: MirrorSpec) -> tuple[list[float], list[float]]:
+    """Bottom of each row's diffusion and the centre of each tap stripe.
+
+    Taps sit below and above the rows, and between every two rows as well
+    when the outer taps would leave diffusion beyond the latch-up reach.
+    """
+    row_ys, tap_ys = _stack(spec, between=False)
+    if _tap_distance(row_ys, spec.w, tap_ys) > tech.TAP_REACH:
+        row_ys, tap_ys = _stack(spec, between=True)
+    return row_ys, tap_ys
+
+
+def _stack(spec, between: bool) -> tuple[list[float], list[float]]:
+    top_extent, bottom_extent = _extents(spec)
+    gap = 2 * TAP_GAP + routing.TAP_HEIGHT if between else 0.45
+    row_pitch = snap(spec.w + top_extent + bottom_extent + gap)
+    y_first = snap(routing.TAP_HEIGHT + TAP_GAP + bottom_extent)
+    row_ys = [snap(y_first + k * row_pitch) for k in range(spec.rows)]
+    tops = [snap(y0 + spec.w) for y0 in row_ys]
+    tapped = tops if between else tops[-1:]
+    tap_ys = [snap(routing.TAP_HEIGHT / 2)]
+    tap_ys += [snap(y1 + top_extent + TAP_GAP + routing.TAP_HEIGHT / 2) for y1 in tapped]
+    return row_ys, tap_ys
+
+
+def _tap_distance(row_ys, w, tap_ys) -> float:
+    """Largest distance from the rows' diffusion to the nearest tap stripe.
+
+    Magic's LU.2 and LU.3 measure it to the stripe's centre line.
+    """
+    worst = 0.0
+    for y0 in row_ys:
+        y1 = y0 + w
+        below = max(y for y in tap_ys if y < y0)
+        above = min(y for y in tap_ys if y > y1)
+        middle = min(max((below + above) / 2, y0), y1)
+        worst = max(worst, min(middle - below, above - middle))
+    return worst
+
+
+def _draw_rows(canvas, circuit, kind, spec, placement, row_ys) -> list:
+    cascode_of = {device.name: device.cascode_gate for device in spec.devices}
+    stripes = []
+    for row_index, row in enumerate(placement.grid):
+        stripe, units = _row_items(kind, spec.w, spec.l, spec.cascode_l, row, f"r{row_index}",
+                                   spec.body, spec.reference, cascode_of, spec.reference_net)
+        stripe.x0, stripe.y0 = 0.0, row_ys[row_index]
+        _poly_extents(stripe, units)
+        draw_stripe(canvas, stripe)
+        stripes.append((stripe, units))
+        _row_gates(canvas, stripe, units, spec.cascode_l is not None, spec.cascode_nets)
+        _row_schematic(circuit, kind, spec.w, stripe)
+    return stripes
+
+
+def _draw_bias(canvas, circuit, kind, spec, bottom_row, x_end) -> Stripe:
+    """The bias stripe beside the bottom row, on its bar and under its bridges."""
+    cascode_of = {device.name: device.cascode_gate for device in spec.bias}
+    names = [device.name for device in spec.bias for _ in range(device.units)]
+    stripe, units = _row_items(kind, spec.bias_width, spec.l, spec.cascode_l, names, "s",
+                               spec.body, spec.reference, cascode_of, dummies=False)
+    stripe.x0, stripe.y0 = snap(x_end + BIAS_GAP), bottom_row.y0
+    _poly_extents(stripe, units, bottom_row.y1)
+    draw_stripe(canvas, stripe)
+    _row_gates(canvas, stripe, units, spec.cascode_l is not None, spec.cascode_nets, bottom_row.y1)
+    _row_schematic(circuit, kind, spec.bias_width, stripe)
+    return stripe
+
+
+# ----------------------------------------------------------------------------
+# Buses, taps and trunks
+# ----------------------------------------------------------------------------
+
+def _row_buses(canvas, spec, stripes, x_end, x_right) -> dict[str, list[tuple[float, float]]]:
+    """Drops onto the buses over each row; returns each net's bus heights and right ends."""
+    body, gate = spec.body, spec.reference
+    drains = [body, spec.reference_net] + spec.outputs
+    buses: dict[str, list[tuple[float, float]]] = {}
+    for row_index, (stripe, units) in enumerate(stripes):
+        for k, net in enumerate(drains):
+            y = snap(stripe.y0 + spec.w * (k + 0.5) / len(drains))
+            buses.setdefault(net, []).append((y, x_end))
+            for region in stripe.regions:
+                if region.contacted and region.net == net:
+                    routing.drop(canvas, region.center, y)
+
+        # the bottom row's gate and cascode buses run on over the bias stripe
+        reach = x_right if row_index == 0 else x_end
+        buses.setdefault(gate, []).append((units["bar_y"], reach))
+        for k, net in enumerate(spec.cascode_nets):
+            buses.setdefault(net, []).append((snap(stripe.y1 + routing.CONTACT_OFFSET + k * routing.BUS_PITCH), reach))
+    return buses
+
+
+def _draw_taps(canvas, kind, tap_ys, body_x, x_right) -> list[tuple[float, tuple]]:
+    """Tap stripes across the cell; returns each one's height and met1 strip, the bottom one first."""
+    tap_x0 = snap(body_x - routing.BUS / 2)
+    taps = []
+    for y in tap_ys:
+        strip = routing.tap_stripe(canvas, kind.polarity, tap_x0 + 0.2, x_right, y)
+        canvas.rect(tech.MET1, tap_x0, strip[1], strip[0] + 0.1, strip[3])
+        taps.append((y, strip))
+    return taps
+
+
+def _draw_trunks(canvas, spec, buses, trunk_x, tap_ys) -> None:
+    """Buses out to the trunks at the left, and the trunks as pins."""
+    for net, spans in buses.items():
+        for y, x_right in spans:
+            routing.hbus(canvas, trunk_x[net] - routing.BUS / 2, x_right, y)
+            routing.drop(canvas, trunk_x[net], y)
+    for net, x in trunk_x.items():
+        ys = [y for y, _ in buses.get(net, [])]
+        if net == spec.body:
+            ys = ys + tap_ys
+        low, high = min(ys) - routing.BUS / 2, max(ys) + routing.BUS / 2
+        canvas.pin("met1", net, x - routing.BUS / 2, low, x + routing.BUS / 2, high)
+
+
+def _tie_to_tap(canvas, spec, stripe, tap_strip) -> None:
+    """met1 from each body region of the bias stripe down across its bar to the bottom tap."""
+    for region in stripe.regions:
+        if region.contacted and region.net == spec.body:
+            canvas.rect(tech.MET1, region.strip[0], tap_strip[3] - 0.1, region.strip[2], region.strip[1] + 0.1)
+
+
+def _draw_bias_outputs(canvas, spec, stripe) -> None:
+    """A met2 bus over the bias stripe for each bias output, out to a met1 pin at the right."""
+    names = spec.bias_outputs
+    x_pin = snap(stripe.x1 + PIN_GAP + routing.BUS / 2)
+    for k, net in enumerate(names):
+        y = snap(stripe.y0 + stripe.w * (k + 0.5) / len(names))
+        drains = [region for region in stripe.regions if region.contacted and region.net == net]
+        for region in drains:
+            if not region.strip[1] + VIA_REACH <= y <= region.strip[3] - VIA_REACH:
+                raise ValueError(f"the {net} bus at {y} um misses the met1 of its drain")
+            routing.drop(canvas, region.center, y)
+        routing.hbus(canvas, drains[0].center - routing.BUS / 2, x_pin + routing.BUS / 2, y)
+        routing.drop(canvas, x_pin, y)
+        canvas.pin("met1", net, x_pin - routing.BUS / 2, y - routing.BUS / 2, x_pin + routing.BUS / 2, y + routing.BUS / 2)
+
+
+def _draw_well(canvas) -> None:
+    box = canvas.layer_bbox(tech.DIFF)
+    taps = canvas.layer_bbox(tech.TAP)
+    x0 = min(box[0], taps[0]) - 0.2
+    y0 = min(box[1], taps[1]) - 0.2
+    x1 = max(box[2], taps[2]) + 0.2
+    y1 = max(box[3], taps[3]) + 0.2
+    canvas.rect(tech.NWELL, x0, y0, x1, y1)
+
+
+# ----------------------------------------------------------------------------
 # Row contents
 # ----------------------------------------------------------------------------
 
-def _row_items(kind, w, lm, lc, row, row_index, body, gate, cascode_of):
+def _row_items(kind, w, lm, lc, row, prefix, body, gate, cascode_of, reference_net=None, dummies=True):
     """Stripe items of one row and the units they form."""
     items = []
     units = {"active": [], "spare": [], "dummy": []}
@@ -209,22 +393,23 @@ def _row_items(kind, w, lm, lc, row, row_index, body, gate, cascode_of):
         return Finger(tag, net, length)
 
     # left half dummy
-    tag = f"r{row_index}_dl"
-    left = [Region(body)]
-    if cascode:
-        left += [finger(f"{tag}_c", body, lc), Region(f"{tag}_x", contacted=False)]
-    left += [finger(f"{tag}_m", body, lm)]
-    items += left
-    units["dummy"].append(left)
+    if dummies:
+        tag = f"{prefix}_dl"
+        left = [Region(body)]
+        if cascode:
+            left += [finger(f"{tag}_c", body, lc), Region(f"{tag}_x", contacted=False)]
+        left += [finger(f"{tag}_m", body, lm)]
+        items += left
+        units["dummy"].append(left)
 
     for column, device in enumerate(row):
         items.append(Region(body))
-        tag = f"r{row_index}c{column}"
+        tag = f"{prefix}c{column}"
         active = device is not centroid.SPARE
         dev = device if active else "dummy"
         g = gate if active else body
         cg = cascode_of[device] if (active and cascode) else body
-        drain = (gate if device == gate else device) if active else body
+        drain = ((reference_net or gate) if device == gate else device) if active else body
         unit = [finger(f"{dev}_{tag}_ma", g, lm)]
         if cascode:
             unit += [Region(f"{dev}_{tag}_xa", contacted=False), finger(f"{dev}_{tag}_ca", cg, lc)]
@@ -237,24 +422,30 @@ def _row_items(kind, w, lm, lc, row, row_index, body, gate, cascode_of):
     items.append(Region(body))
 
     # right half dummy
-    tag = f"r{row_index}_dr"
-    right = [finger(f"{tag}_m", body, lm)]
-    if cascode:
-        right += [Region(f"{tag}_x", contacted=False), finger(f"{tag}_c", body, lc)]
-    right += [Region(body)]
-    items += right
-    units["dummy"].append(right)
+    if dummies:
+        tag = f"{prefix}_dr"
+        right = [finger(f"{tag}_m", body, lm)]
+        if cascode:
+            right += [Region(f"{tag}_x", contacted=False), finger(f"{tag}_c", body, lc)]
+        right += [Region(body)]
+        items += right
+        units["dummy"].append(right)
 
     stripe = Stripe(kind, w, items)
     return stripe, units
 
 
-def _poly_extents(stripe, units):
-    """Mirror gates reach down to the bar, cascode and dummy gates up to a bridge."""
+def _poly_extents(stripe, units, top=None):
+    """Mirror gates reach down to the bar, cascode and dummy gates up to a bridge.
+
+    The bridges sit above `top`, the row's diffusion edge, which a narrower
+    bias stripe lies below.
+    """
     layout_stripe(stripe)
+    top = stripe.y1 if top is None else top
     bar_top = snap(stripe.y0 - routing.BAR_GAP)
     bar_bottom = snap(bar_top - routing.BAR_HEIGHT)
-    bridge_top = snap(stripe.y1 + routing.CONTACT_OFFSET + tech.LICON_SIZE / 2 + tech.LICON_POLY_ENCL_END)
+    bridge_top = snap(top + routing.CONTACT_OFFSET + tech.LICON_SIZE / 2 + tech.LICON_POLY_ENCL_END)
     for unit in units["active"] + units["spare"]:
         fingers = [item for item in unit if isinstance(item, Finger)]
         fingers[0].poly_bottom = fingers[-1].poly_bottom = bar_bottom
@@ -266,9 +457,10 @@ def _poly_extents(stripe, units):
                 finger.poly_top = bridge_top
 
 
-def _row_gates(canvas, stripe, units, cascode, cascode_nets):
+def _row_gates(canvas, stripe, units, cascode, cascode_nets, top=None):
     """Poly bars and bridges, gate contacts and their met1 drops."""
-    y0, y1 = stripe.y0, stripe.y1
+    y0 = stripe.y0
+    y1 = stripe.y1 if top is None else top
     bar_top = snap(y0 - routing.BAR_GAP)
     bar_bottom = snap(bar_top - routing.BAR_HEIGHT)
     bar_y = snap((bar_top + bar_bottom) / 2)

@@ -19,6 +19,12 @@ PRIMITIVES = {
 # sky130_fd_pr__cap_mim_m3_1, ports p (the capm plate) and n (met3)
 MIM = sky.primitives.MIM_M3
 
+# p+ poly resistors 0.35 um wide, about 2 kohm a square; ports p, n and b (the substrate)
+XHIGH_PO = h.ExternalModule(
+    name="sky130_fd_pr__res_xhigh_po_0p35", domain="sky130",
+    port_list=[h.Port(name="p"), h.Port(name="n"), h.Port(name="b")],
+    paramtype=sky.Sky130PrecResParams)
+
 
 @dataclass
 class Mos:
@@ -44,6 +50,15 @@ class MimCapacitor:
 
 
 @dataclass
+class PolyResistor:
+    name: str
+    a: str
+    b: str
+    body: str
+    l: float
+
+
+@dataclass
 class Circuit:
     """Ports, nets, one MOS instance per drawn finger and one per MiM plate."""
     name: str
@@ -51,6 +66,7 @@ class Circuit:
     body: str = "B"
     devices: list[Mos] = field(default_factory=list)
     capacitors: list[MimCapacitor] = field(default_factory=list)
+    resistors: list[PolyResistor] = field(default_factory=list)
 
     def mos(self, name, kind, d, g, s, w, l, source, drain, b=None):
         device_kind(kind)
@@ -63,6 +79,11 @@ class Circuit:
             raise ValueError(f"{self.name}: capacitor {name} repeats")
         self.capacitors.append(MimCapacitor(name, top, bottom, w, l))
 
+    def resistor(self, name, a, b, body, l):
+        if any(resistor.name == name for resistor in self.resistors):
+            raise ValueError(f"{self.name}: resistor {name} repeats")
+        self.resistors.append(PolyResistor(name, a, b, body, l))
+
     def nets(self) -> list[str]:
         seen = list(self.ports)
         for device in self.devices:
@@ -71,6 +92,10 @@ class Circuit:
                     seen.append(net)
         for capacitor in self.capacitors:
             for net in (capacitor.top, capacitor.bottom):
+                if net not in seen:
+                    seen.append(net)
+        for resistor in self.resistors:
+            for net in (resistor.a, resistor.b, resistor.body):
                 if net not in seen:
                     seen.append(net)
         return seen
@@ -97,6 +122,10 @@ class Circuit:
             primitive = MIM(sky.Sky130MimParams(w=capacitor.w, l=capacitor.l))
             instance = primitive(p=signals[capacitor.top], n=signals[capacitor.bottom])
             module.add(instance, name=f"c_{capacitor.name}")
+        for resistor in self.resistors:
+            primitive = XHIGH_PO(sky.Sky130PrecResParams(l=resistor.l))
+            instance = primitive(p=signals[resistor.a], n=signals[resistor.b], b=signals[resistor.body])
+            module.add(instance, name=f"r_{resistor.name}")
         return module
 
 
