@@ -63,14 +63,17 @@ def mirror_tables(report: dict, values: list[dict], run: str) -> list[str]:
     figures = report["figures"]
     lines = header("primitives_tables.rst", f"{REPORT} and {VALUES}") + [run, ""]
     lines += ["The drawn arrays are given in the following table. The active gate area counts the mirror and "
-              "cascode gates of the units, and the density is that area over the cell's bounding box.", ""]
+              "cascode gates of the units and the bias units, and the density is that area over the cell's "
+              "bounding box.", ""]
     rows = []
     for spec in cells.MIRRORS[:2]:
         array = mirror_array.build(spec)
         area = figure(figures, f"{array.name}.area_um2")
         x0, y0, x1, y1 = array.canvas.bbox()
         units = sum(device.units for device in spec.devices)
-        active = units * 2 * spec.w * (spec.l + (spec.cascode_l or 0.0))
+        bias_units = sum(device.units for device in spec.bias)
+        length = spec.l + (spec.cascode_l or 0.0)
+        active = 2 * length * (units * spec.w + bias_units * spec.bias_width)
         rows.append([f"``{array.name}``", f"{x1 - x0:.2f} x {y1 - y0:.2f}", f"{area:.0f}",
                      f"{units}", f"{active:.0f}", f"{array.canvas.gate_area():.0f}", f"{active / area:.2f}"])
     lines += table(["Cell", "Size (um)", "Area (um2)", "Units", "Active gate (um2)",
@@ -134,16 +137,17 @@ def ring_tables(sha: str) -> list[str]:
     lines = header("ring_tables.rst", "the generators") + [
         f"These sizes come from the generators at commit {sha}, by drawing each pump array inside its ring.", ""]
     rows = []
-    for spec, kind, share in ((cells.N_ARRAY, "dnw", 2900), (cells.P_ARRAY, "ntap", 1900)):
+    for spec, kind, share in ((cells.N_ARRAY, "dnw", 3300), (cells.P_ARRAY, "ntap", 2200)):
         array = mirror_array.build(spec)
         ringed = rings.around(array.name, array.canvas, array.circuit, kind)
         x0, y0, x1, y1 = ringed.canvas.bbox()
         bare = array.canvas.bbox()
         rows.append([f"``{array.name}``", kind, f"{(x1 - x0 - bare[2] + bare[0]) / 2:.2f}",
                      f"{x1 - x0:.2f} x {y1 - y0:.2f}", f"{(x1 - x0) * (y1 - y0):.0f}", f"{share}"])
-    lines += ["The pump arrays in their rings are given in the following table.", ""]
+    lines += ["The pump arrays in their rings are given in the following table. The share of each group "
+              "also holds its switch pairs.", ""]
     return lines + table(["Array", "Ring", "Ring per side (um)", "Size (um)", "Area (um2)",
-                          "Plan share (um2)"], rows)
+                          "Plan share of the group (um2)"], rows)
 
 
 # ----------------------------------------------------------------------------
@@ -206,7 +210,7 @@ def main() -> int:
         "level_shifter_tables.rst": block_tables(sha, "level_shifter_tables.rst", ["level_shifter"], ("shifter_",)),
         "fastlock_cp_tables.rst": block_tables(sha, "fastlock_cp_tables.rst", ["follower", "fl_switch"],
                                                ("follower_", "flswitch_")),
-        "pump_tables.rst": block_tables(sha, "pump_tables.rst", [], ("pump_", "ratio_", "mismatch"),
+        "pump_tables.rst": block_tables(sha, "pump_tables.rst", [], ("pump_", "ratio_", "mismatch", "bias_", "servo_"),
                                         "the block's schematic"),
     }
     for name, lines in outputs.items():
