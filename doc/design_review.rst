@@ -90,8 +90,9 @@ The findings are listed in the following table.
        8,000 um2 confirmed from the first drawn arrays.
      - In part: the drawn arrays are measured in the primitives datasheet,
        which finds that the 8,000 um2 budget does not close with the units
-       that meet mirror_sigma. Not yet (build step 5): the area row on the
-       block layout.
+       that meet mirror_sigma. The arrays the block uses take 2,546 um2 (N)
+       and 2,271 um2 (P) with their bias units (DR23). Not yet (build step
+       5): the area row on the block layout.
    * - DR6
      - Every n-well over the deep n-well joins its net, so a VDDL inverter
        placed there has its body 0.8 V above its source and loses two
@@ -129,15 +130,16 @@ The findings are listed in the following table.
      - Each reference is a low-voltage cascode reference whose gate ties to
        the top of its own cascode, and the feed is cascoded like the
        outputs.
-     - In part: both mirror arrays are drawn with low-voltage cascode
-       references. The mirror_drain bench prints the reference mirror drain
-       less the output mirror drains with the outputs at 0.9 V, on the
-       schematic, and the mirror bench prints the ratio error at 0.9 V
-       after extraction. The pump rows run in CI on the block's
+     - In part: the N reference is a low-voltage cascode reference, and
+       the P reference is servoed with its drain at CPOUT through a copy
+       of the UP switch (DR26). The mirror_drain bench prints the reference
+       mirror drain less the output mirror drains with the outputs at
+       0.9 V, on the schematic, and the mirror bench prints the ratio error
+       at 0.9 V after extraction. The pump rows run in CI on the block's
        schematic. At ff, in ``signoff run signoff/fastlock_cp.toml`` at
-       commit 5a6acf0, UP is 49.98 uA, DN 50.02 uA and the worst mismatch
-       -0.19% on nominal devices, and the mismatch over 20 samples lies
-       from -3.18% to 2.06%. Not yet (build step 5): these rows on the
+       commit d1230ff, UP is 49.97 uA, DN 50.00 uA and the worst mismatch
+       -0.07% on nominal devices, and the mismatch over 20 samples lies
+       from -2.46% to 1.36%. Not yet (build step 5): these rows on the
        extracted block.
    * - DR9
      - Divider edges placed only to the time step move the settling ratio
@@ -497,3 +499,61 @@ with the block layout.
        spec rows 843 s and its faults 430 s). Not yet (build step 5): every
        kind of run timed on the extracted block and the budget redone from
        those times.
+
+7. Review of the arrays and their headroom
+==========================================
+
+The plan's review of the floorplan gave DR23, and the pump rows on the
+schematic gave DR26, a thin margin at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR23
+     - The latch-up rule keeps each ring's interior thin, so the switch
+       pairs sit at an array's end at full ring height. Growing the P
+       array with its one- and two-unit bias outputs until the worst output
+       met the 1% spread row would take about 2.2 times its gate area, and
+       the block would come to about 10,450 um2. A work copy with bias
+       units inside a P array of 6.4/1.6 um units read mirror_sigma 1.48%.
+     - high
+     - The bias outputs are separate units on the arrays' gate and cascode
+       lines, in a stripe beside the bottom row outside the common-centroid
+       placement, so the arrays hold only the reference and the pump legs.
+       The floorplan is drawn first as outline boxes (the plan, section
+       1.7).
+     - In part: both arrays with their bias stripes are signed off in
+       ``signoff run signoff/primitives.toml`` at commit d1230ff with
+       mirror_ratio 0.15% to 0.23% and mirror_sigma 0.77% after
+       extraction, and take 2,546 um2 (N) and 2,271 um2 (P) (primitives
+       datasheet, section 1). Not yet (build step 5): the floorplan table
+       in the block datasheet and the area row on the block layout. The P
+       group is over its share of 2,200 um2 with the array alone.
+   * - DR26
+     - At ss with CPOUT at 1.3 V only 0.3 V remains for the UP mirror,
+       cascode and switch, the cascode leaves saturation and UP falls about
+       2%. The nominal mismatch read -2.18%, and a draw of 60 samples at
+       ss (``signoff sim`` at commit 7f2d748) a mean of -2.19% and a worst
+       of -4.35%, the limit 2.4 spreads from the mean before extraction. Sizing
+       the P units for the headroom (W/L near 10) raises their spread, and
+       units that met both came to about 1,600 um2 more than the arrays
+       drawn.
+     - high
+     - The P reference is not diode-connected. Its drain runs through a
+       copy of the UP switch to a replica node that FEED drains, and a
+       servo holds that node at CPOUT by moving the P gate line, so UP and
+       DN see the same conditions at every CPOUT.
+     - In place on the schematic: in ``signoff run
+       signoff/fastlock_cp.toml`` at commit d1230ff the nominal mismatch
+       lies within 0.3% in both modes at tt, ss and ff, and the worst of
+       the locked samples is -2.94% at ss. A 60-sample draw at ss reads a
+       mean of -0.22% and a spread of 1.11% (datasheet, section 5). The
+       servo bench's settling rows and the bias currents against the drawn
+       ratios (tests/test_bias_currents.py). Not yet (build step 5): the
+       same rows on the extracted block.

@@ -25,22 +25,25 @@ switch pairs, which stay steered to DMP while FL is low.
 The block is drawn from the library's primitives. It contains the N and P
 mirror arrays with their cascode bias, four switch pairs, three level
 shifters from the 0.9 V logic domain, the follower and the fast-lock
-resistor switch. Its signal flow is shown below.
+resistor switch. The P reference's drain is held at CPOUT through a copy of
+the UP switch by a servo on the P gate line, so UP equals DN over the whole
+CPOUT range. Its signal flow is shown below.
 
 ::
 
     UP_L, DN_L, FL_L (VDDL) --> level shifters --> UP/UPB, DN/DNB, FL/FLB (VDD)
     IREF 10 uA --> N reference --> N mirror array --> DN legs (50 uA, 150 uA)
-                               \-> P feed 40 uA --> P mirror array --> UP legs (50 uA, 150 uA)
+                               \-> FEED 50 uA <-- replica node RPL <-- P reference
+    RPL and CPOUT --> servo --> P gate line --> P mirror array --> UP legs (50 uA, 150 uA)
     each leg --> its switch pair --> CPOUT or DMP
     CPOUT --> follower --> DMP
     CPOUT --[fl_switch]-- RZ
 
 The level shifter has its own datasheet. Sections 3 and 4 describe the
 follower and the fast-lock resistor switch, which are signed off as cells
-of the block. Section 5 describes the block's schematic, which is drawn
-but not yet held to the pump rows. The layout is not drawn yet, so no
-figure of the whole pump is given here.
+of the block. Section 5 describes the block's schematic and gives the pump
+rows on it. The layout is not drawn yet, so no figure of the extracted pump
+is given here.
 
 2. Pins
 =======
@@ -272,36 +275,67 @@ The block's schematic is written through Hdl21 by the module
 fusedcells.blocks.fastlock_cp. It holds one instance of each part, and
 every bias is made by devices in the block from IREF alone.
 
-The arrays gain bias units (architecture section 1.5). FEED takes 40 uA
-from the P reference, so the P unit carries 10 uA like the N unit, and a
-P output can feed the follower its 20 uA. Both arrays have three rows, so
-that a device of one unit can sit at the centre. The units per device are
-given below.
+Each mirror array holds only its reference and the pump legs in its
+common-centroid placement. The bias outputs are separate units on the same
+gate and cascode lines, drawn as a stripe of their own beside the array's
+bottom row (primitives datasheet, section 1). The N unit carries 10 uA and
+the P unit 12.5 uA. The devices are given below.
 
-=============  ======  =====  =========================================
-Array          Device  Units  Use
-=============  ======  =====  =========================================
-N, 4/4 um      REF     1      low-voltage cascode reference, takes IREF
-N              FEED    4      40 uA into the P reference
-N              DN      5      DN normal leg
-N              DNSU    15     DN speed-up leg, own cascode gate
-N              BP      2      20 uA through the P cascode gate diode
-P, 6.4/1.6 um  REF     4      low-voltage cascode reference
-P              UP      5      UP normal leg
-P              UPSU    15     UP speed-up leg, own cascode gate
-P              BN      1      10 uA into the N cascode gate diode
-P              IBF     2      20 uA bias of the follower
-=============  ======  =====  =========================================
+=============  ======  ==========  ==========================================
+Array          Device  Units       Use
+=============  ======  ==========  ==========================================
+N, 3/5.3 um    REF     1           low-voltage cascode reference, takes IREF
+N              FEED    5           50 uA from the replica node RPL
+N              DN      5           DN normal leg
+N              DNSU    15          DN speed-up leg, own cascode gate
+N              BP      1 (bias)    10 uA through the P cascode gate diode
+P, 8/2.4 um    REF     4           reference, drain to RPL through the replica
+P              UP      4           UP normal leg
+P              UPSU    12          UP speed-up leg, own cascode gate
+P              BN      0.8 (bias)  10 uA into the N cascode gate diode
+P              IBF     1.6 (bias)  20 uA bias of the follower
+=============  ======  ==========  ==========================================
 
-The cascode gate VCN is the drain of an nfet_01v8 diode of 2/4 um fed by
-BN, and VCP the drain of a pfet_01v8 diode of 5.4/1.6 um drained by BP. The
-two diodes each take their current from the other array, so the bias has a
-second state in which no current flows, and an operating-point solver
-finds it. A start-up circuit senses VCN. While VCN is below an nfet
+The P bias units have fingers of 6.4 um against the array's 8 um, so BN is
+one unit of 0.8 and IBF two of 0.8.
+
+The P reference is not diode-connected. Its drain runs through a copy of
+the UP switch pair, held on, to the replica node RPL, which FEED drains with
+50 uA. A servo amplifier moves the P gate line PG until RPL sits at CPOUT,
+so the P reference carries FEED's current with its drain, cascode and
+switch where UP's are, and UP equals DN at every CPOUT, also where the UP
+cascode leaves saturation at the top of the range. The same holds for UPSU,
+whose switch has three times the width for three times the current. FEED's
+drain is at RPL too, so it sees DN's conditions.
+
+The servo is a symmetrical OTA with an nfet_01v8_lvt input pair (4/1 um)
+on RPL and CPOUT, a tail of 3/5.3 um on the N gate line (IREF), pfet_01v8_lvt
+diode loads (4/1 um) and output devices of a fifth of their width, and an
+nfet_01v8 mirror of 1/2 um that turns the CPOUT side's current into the
+sink. PG therefore rises with RPL. The low-threshold loads keep the pair's
+drains high enough for an input at 1.3 V with VDD at 1.6 V. A poly resistor
+of about 50 kohm (sky130_fd_pr__res_xhigh_po_0p35, 8.75 um) joins RPL to
+DMP, so RPL is a low-impedance node and the loop has one dominant pole, at
+PG with the P array's gates. The amplifier compares RPL with CPOUT rather
+than DMP, because DMP sits up to 9 mV below CPOUT while the follower
+carries 200 uA of dumped current in fast lock, and RPL would then leave the
+reference 9 mV more headroom than UP. In an exploratory run (not kept)
+with DMP as the reference input the fast-lock mismatch at ss was -0.65%,
+against -0.11% with CPOUT. The resistor then carries the follower's offset
+over 50 kohm into DMP, never into the loop filter, and the reference
+carries that current on top of FEED's, 20 nA or 0.04% of 50 uA per
+millivolt.
+
+The cascode gate VCN is the drain of an nfet_01v8 diode of 1.5/5.3 um fed
+by BN, and VCP the drain of a pfet_01v8 diode of 4/2.4 um drained by BP.
+The two diodes each take their current from the other array, so the bias
+has a second state in which no current flows, and an operating-point
+solver finds it. A start-up circuit senses VCN. While VCN is below an nfet
 threshold, a pfet of 0.42/4 um pulls the node START high and an nfet of
 0.42/1 um from VDD feeds VCN. Once the bias runs, an nfet of 1/1 um on VCN
 holds START low and the feed is off, and the pull-up draws a few
-microamperes.
+microamperes. The servo's tail sits on the N gate line rather than on a
+P output, so its bias does not wait for the P side that it controls.
 
 The speed-up cascode gates VCNSU and VCPSU are switched between VCN or VCP
 and the rail by transmission gates and pull devices driven by the slowed
@@ -430,77 +464,158 @@ Until the block is laid out, signoff/fastlock_cp.toml attaches its
 schematic, and the pump rows run on it in CI at tt, ss and ff with the
 locked 20 samples at each. Every pump row is met on the schematic at every
 corner and sample, and each stays on the pending list only because the
-block has no layout yet. The rows are given below.
+block has no layout yet. The rows are given below, with the bias currents
+and the servo's settling.
 
 .. include:: pump_tables.rst
 
 The currents and mismatch in more detail are given in the following table,
 read from the run logs of the same run.
 
-===============================  ==============  ==============  ==============
-Figure                           tt              ss              ff
-===============================  ==============  ==============  ==============
-iup_ua, nominal                  49.97           49.94           49.98
-idn_ua, nominal                  50.01           50.01           50.02
-iup_ua, 20 samples               48.82 to 50.67  48.93 to 50.54  48.64 to 50.80
-idn_ua, 20 samples               49.42 to 50.96  49.49 to 50.82  49.33 to 51.14
-ratio_up and ratio_dn, nominal   4.000           4.000           4.000
-ratio_up, 20 samples             3.974 to 4.034  3.977 to 4.030  3.969 to 4.040
-ratio_dn, 20 samples             3.985 to 4.016  3.987 to 4.014  3.982 to 4.019
-mismatch_pct, nominal (%)        -0.16           -2.18           -0.19
-mismatch_pct, 20 samples (%)     -2.73 to 1.74   -4.35 to 1.47   -3.18 to 2.06
-mismatch_fl_pct, nominal (%)     -0.16           -2.18           -0.19
-mismatch_fl_pct, 20 samples (%)  -1.97 to 1.44   -3.71 to 1.21   -2.28 to 1.71
-mode_diff_pct, 20 samples (%)    -0.92 to 0.79   -0.80 to 0.69   -1.08 to 0.91
-===============================  ==============  ==============  ==============
+===============================  ==============  ===============  ===============
+Figure                           tt              ss               ff
+===============================  ==============  ===============  ===============
+iup_ua, nominal                  49.96           49.95            49.97
+idn_ua, nominal                  50.00           50.00            50.00
+iup_ua, 20 samples               48.86 to 50.56  48.99 to 50.44   48.69 to 50.70
+idn_ua, 20 samples               49.58 to 50.69  49.64 to 50.59   49.49 to 50.84
+ratio_up, nominal                4.001           4.001            4.001
+ratio_dn, nominal                4.000           4.000            4.000
+ratio_up, 20 samples             3.977 to 4.029  3.980 to 4.026   3.974 to 4.033
+ratio_dn, 20 samples             3.980 to 4.012  3.983 to 4.011   3.975 to 4.015
+mismatch_pct, nominal (%)        -0.08 at 0.8 V  -0.27 at 1.3 V   -0.07 at 0.78 V
+mismatch_pct, 20 samples (%)     -2.15 to 1.12   -2.94 to 1.50    -2.46 to 1.36
+mismatch_fl_pct, nominal (%)     -0.06 at 0.8 V  -0.11 at 1.26 V  -0.06 at 0.76 V
+mismatch_fl_pct, 20 samples (%)  -1.62 to 1.12   -2.36 to 1.67    -1.86 to 1.33
+mode_diff_pct, 20 samples (%)    -0.58 to 0.94   -0.51 to 0.82    -0.67 to 1.11
+===============================  ==============  ===============  ===============
 
-The nominal mismatch is worst at 1.3 V at every corner, where the UP
-current falls as VDD - CPOUT shrinks. Under mismatch the worst lies at
-1.3 V or at 0.5 V. The normal and speed-up legs' units have the same
-current density and their switches the same drop, so on nominal devices
-the two modes' mismatch agrees to 0.001 points and the fast-lock ratio is
-4.000. Mismatch between the UP and UPSU units alone moves the ratio and
-mode_diff_pct. The worst sample at ss, -4.35% (sample 14), lies 0.65
-points inside the limit.
+The nominal mismatch stays within 0.3% in both modes at every corner,
+0.7 points inside the 1.0% aimed for on the schematic. Sample 1 is the worst at
+every corner, at 1.3 V at ss and at 0.5 V to 0.52 V at tt and ff, and it
+lies 2.06 points inside the 5% limit at ss. Sample 7 has the largest
+magnitude of mode_diff_pct at every corner, and the next is sample 9 at tt
+and ss and sample 15 at ff. The settle bench runs on the two with the
+largest magnitude (architecture section 5.5).
 
-Samples 18 and 5 of the locked 20 have the largest magnitude of
-mode_diff_pct at every corner (-0.92% and +0.79% at tt, -0.80% and +0.69%
-at ss, -1.08% and +0.91% at ff). The settle bench runs on these two
-(architecture section 5.5). Since the netlists carry bare numbers each
-sample draws differently from the same seed, and before that change
-samples 11 and 15 ranked highest.
+A wider draw of 60 samples at ss, 40 of them beyond the locked 20, is a
+score and gates nothing. In ``signoff sim signoff/fastlock_cp.toml pump
+--schematic --corner ss --samples 60`` at commit d1230ff the worst
+mismatch_pct was -2.94% (sample 1, at 1.3 V) and the worst
+mismatch_fl_pct -2.36% (sample 1, at 1.3 V), with means of -0.22% and
+-0.05% and spreads of 1.11% and 1.03%. The 5% limit sits 4.3 spreads from
+the mean in normal mode. The same draw at commit 7f2d748, before the servo
+and the new arrays, read a worst of -4.35% (sample 14, at 1.3 V), a mean of
+-2.19% and a spread of 1.16%, which put the limit 2.4 spreads from the
+mean.
 
-The headroom of each path is read from the same sweeps as the CPOUT at
-which its current has moved 1% from its value at 0.9 V. Within 0.5 V to
-1.3 V it does so only for UP at ss, both modes.
+Headroom
+--------
 
-======  ===============  ========================  ========================
-Corner  Path             1% point below 0.9 V      1% point above 0.9 V
-======  ===============  ========================  ========================
-tt      UP, DN, 2 modes  below 0.5 V               above 1.3 V
-ss      UP, 2 modes      below 0.5 V               1.254 V (1.252-1.257 V)
-ss      DN, 2 modes      below 0.5 V               above 1.3 V
-ff      UP, DN, 2 modes  below 0.5 V               above 1.3 V
-======  ===============  ========================  ========================
+Each path's current at the ends of the CPOUT range and at 0.9 V is given in
+the following table, on nominal devices, from the tt, ss and ff pump run
+folders of ``signoff run signoff/fastlock_cp.toml`` at commit d1230ff,
+rerun with lines added to print them. The mismatch column is the nominal
+figure of largest magnitude over the range and the level where it lies.
 
-The UP path is the tight one, as architecture section 1.5 estimates. In
-an exploratory operating point (not kept) at ss with CPOUT at 1.3 V,
-0.28 V remains below VDD. The UP switch drops 22 mV and the P mirror keeps
-0.24 V, 37 mV above the model's saturation voltage, so the cascode is left
-with 38 mV and the UP current is 2% low. At CPOUT 0.9 V the P reference
-node sits at 0.48 V, which leaves the N FEED cascode 0.18 V of drain
-voltage against 0.10 V for saturation. The P fingers are 1.6 um long rather than the 2.4 um of the first
-drawn array. In exploratory runs (not kept) on nominal devices at ss the
-worst normal mismatch was -3.4% at 2.4 um, -2.2% at 1.6 um and -1.8% at
-1.2 um. The shorter finger raises the P reference node and lowers the
-mirror's saturation voltage, at the cost of more spread per unit. A
-sign-off of the primitives with these arrays in a work copy (not kept)
-met mirror_ratio and DRC, LVS and extraction, but read mirror_sigma at
-1.48% against its limit of 1%. The P array set it, at 1.37% for its worst
-output, and its UP and UPSU outputs alone gave 1.01%, so the P unit must
-grow before the arrays are signed off. The same work copy needed a change
-to the array generator, since six met2 buses over the 4 um N fingers put
-the outer buses' vias past the ends of the met1 strips.
+======  =========  ==========================  ==========================  ================
+Corner  Mode       UP at 0.5, 0.9, 1.3 V (uA)  DN at 0.5, 0.9, 1.3 V (uA)  Mismatch
+======  =========  ==========================  ==========================  ================
+tt      normal     49.95, 49.96, 49.98         49.97, 50.00, 50.01         -0.08% at 0.8 V
+tt      fast lock  199.85, 199.88, 199.94      199.90, 200.01, 200.03      -0.06% at 0.8 V
+ss      normal     49.87, 49.95, 49.86         49.89, 50.00, 50.00         -0.27% at 1.3 V
+ss      fast lock  199.51, 199.83, 199.90      199.56, 200.00, 200.00      -0.11% at 1.26 V
+ff      normal     49.96, 49.97, 49.99         49.98, 50.00, 50.02         -0.07% at 0.78 V
+ff      fast lock  199.89, 199.90, 199.98      199.92, 200.02, 200.06      -0.06% at 0.76 V
+======  =========  ==========================  ==========================  ================
+
+No path's current moves by 0.3% over the range at any corner. The UP
+cascode still leaves saturation at ss above about 1.25 V, but the servo
+moves PG so that the reference, whose drain sits at CPOUT through the same
+switch, loses the same current, and FEED, DN and the reference then agree.
+What remains is set by the servo's offset. RPL settles 3.6 mV to 4.2 mV
+below CPOUT at ss, from the imbalance of the OTA's output devices, so at
+1.3 V the reference keeps 4 mV more headroom than UP and UP reads 0.27%
+low. Longer output devices in the OTA would lower that offset. In fast
+lock the follower's offset, with DMP up to 9 mV below CPOUT while the DN
+legs dump 200 uA, drives the resistor's current the other way and the two
+nearly cancel. At the low end, DN keeps 0.2% of its current at 0.5 V at ss.
+
+The choice between sizing and the servo was made from the following
+exploratory runs (not kept), all on the schematic at ss with nominal
+devices, against the 1.0% goal. The figure is the normal mode's nominal
+mismatch at 1.3 V. The first four keep the schematic of commit 7f2d748,
+with P units of 6.4/1.6 um carrying 10 uA and the bias units inside the
+arrays, and change only what is named.
+
+===============================================================  ================
+Change                                                           Mismatch
+===============================================================  ================
+none                                                             -2.18%
+P mirror L of 1.2 um, 1.0 um and 0.8 um, with the VCP diode's    -1.73% to -1.31%
+UP switches twice as wide (32 um and 96 um)                      -1.84%
+P unit 8/0.8 um, VCP diode 5.4/0.8 um, switches twice as wide    -0.73%
+P units of 12.5 uA (4, 4, 12), 16/1.6 um, VCP diode 17.3/1.6 um  -0.68%
+the same with 18/1.8 um units and a VCP diode of 19.4/1.8 um     -0.62%
+replica and servo, P unit 8/2.4 um, N unit 3/5.3 um              -0.27%
+===============================================================  ================
+
+Sizing alone reaches the goal only with a P unit of W/L near 10, which
+lowers the mirror's saturation voltage and, through the wider cascode in
+the same diffusion, the cascode's too. At that W/L the spread of the P
+outputs falls only as the gate grows longer, and mirror_sigma takes the
+worst output of both arrays. A P unit of 16/1.6 um read a spread of 0.82%
+for the P array alone over 80 samples at tt, and only 18/1.8 um units with
+the longer N unit brought both arrays together to 0.80% to 0.83%. Those
+arrays need a tap stripe between the P rows for the latch-up rule and come
+to 6,460 um2 with N units of 3/6 um, as drawn by the generator, against
+4,817 um2 for the arrays of the servo. The servo's amplifier and resistor
+hold about 40 um2 of gate and are not drawn yet. The support group takes
+them. The servo
+is therefore the smaller of the two, and it also holds the match at ff and
+tt to 0.1%.
+
+Bias currents
+-------------
+
+The bias outputs are checked against their currents calculated from the
+drawn ratios. IREF of 10 uA in
+one N reference unit gives 10 uA a unit, FEED's five units give 50 uA to
+four P reference units, 12.5 uA each, and a bias unit carries its finger
+width over the array's. So BP gives the P cascode diode 10 uA, BN (one
+unit of 0.8) the N cascode diode 10 uA and IBF (two of 0.8) the follower
+20 uA. The bias bench reads each as the drain current of what it feeds,
+with CPOUT at 0.9 V. The figures of ``signoff run
+signoff/fastlock_cp.toml`` at commit d1230ff are given below, and
+tests/test_bias_currents.py holds the tt figures to the calculated values
+within 10%.
+
+====================  ========  =====  =====  =====
+Current               Expected  tt     ss     ff
+====================  ========  =====  =====  =====
+N cascode diode (BN)  10.0 uA   10.19  10.09  10.26
+P cascode diode (BP)  10.0 uA   9.94   8.94   9.99
+Follower bias (IBF)   20.0 uA   20.38  20.27  20.52
+====================  ========  =====  =====  =====
+
+At tt the three lie within 2% of the calculated values. BP is 11% low at ss,
+where VCP sits at 0.24 V and leaves the BP unit's mirror and cascode
+short of saturation. VCP is set for the P mirror's drain voltage, 83 mV to
+95 mV above its saturation voltage over the three corners in an
+exploratory operating point (not kept), and a wider VCP diode that let BP
+saturate would push the P mirror into its knee. The diode current
+only sets VCP, which the P cascodes follow.
+
+Servo settling
+--------------
+
+The servo bench steps CPOUT by 20 mV, from 1.28 V to 1.3 V and back, with
+UP steered to CPOUT, and reads when the CPOUT current is back within 0.1%
+of its settled value. That takes 56 ns at tt, 115 ns at ss and 45 ns at ff
+in the same run, with at most a small overshoot at tt and ff and none at
+ss, so the servo's loop has one dominant pole as designed. Its arithmetic
+is tested on a stand-in whose current settles with a set time constant
+(tests/test_servo_bench.py).
 
 6. Measured figures
 ===================

@@ -18,14 +18,28 @@ that every device's centroid lies within a tenth of the unit pitch of the
 grid centre on both axes, with as few same-device neighbours as possible.
 Each row ends in a half-unit dummy at both sides, and grid cells that the
 placer leaves free hold dummy units. Every dummy gate is tied to the body.
+When the taps below and above the rows would leave diffusion more than
+15 um from a tap (Magic's LU.2 and LU.3), a tap stripe is also drawn
+between every two rows.
 
-The first device of an array is its reference. It is a low-voltage cascode
-reference: its drain is the mirror gate net, so the reference mirror device
-sees the same drain voltage as the outputs. Mirror gates are joined by a poly
-bar below each row and cascode gates by a poly bridge over each drain, and
-every unit has its own gate contacts. The schematic holds one instance per
-finger with mult and m of 1, so Monte Carlo on the schematic draws the same
-random set per finger as on the extracted netlist.
+The first device of an array is its reference. By default it is a
+low-voltage cascode reference: its drain is the mirror gate net, so the
+reference mirror device sees the same drain voltage as the outputs. An
+array may instead bring the reference's drain out on a port of its own,
+for a reference whose gate is servoed from outside, as the pump does with
+the P array. Mirror gates are joined by a poly bar below each row and
+cascode gates by a poly bridge over each drain, and every unit has its own
+gate contacts. The schematic holds one instance per finger with mult and m
+of 1, so Monte Carlo on the schematic draws the same random set per finger
+as on the extracted netlist.
+
+Bias outputs are separate units on the same gate and cascode lines, outside
+the common-centroid placement. They form a stripe of their own to the right
+of the bottom row, with its own finger width and no dummies, since their
+accuracy matters little. The stripe shares the bottom row's gate bar bus and
+cascode buses, its body regions are strapped to the bottom tap, and each
+bias output leaves on a met1 pin at the right side of the cell. A bias unit
+carries its finger width over the array's times a unit's current.
 
 The two pump arrays are given in the following table.
 
@@ -37,79 +51,94 @@ The two pump arrays are given in the following table.
      - Finger W/L (um)
      - Cascode L (um)
      - Units
+     - Bias units
      - Rows
      - Ports
    * - N
      - nfet_01v8
-     - 4 / 4
+     - 3 / 5.3
      - 0.5
      - REF 1, FEED 5, DN 5, DNSU 15
+     - BP 1, fingers of 3 um
      - 3
-     - REF CAS CASSU FEED DN DNSU B
+     - REF CAS CASSU FEED DN DNSU BP B
    * - P
      - pfet_01v8
      - 8 / 2.4
      - 0.5
      - REF 4, UP 4, UPSU 12
+     - BN 1 and IBF 2, fingers of 6.4 um
      - 2
-     - REF CAS CASSU UP UPSU B
+     - REF RD CAS CASSU UP UPSU BN IBF B
 
 The N reference takes 10 uA and the P reference 50 uA, so a unit carries
-10 uA in the N array and 12.5 uA in the P array. The speed-up devices DNSU
-and UPSU have their own cascode gate net CASSU, which the pump switches to
-the rail to turn the speed-up leg off. The body net B is also the source of
-every unit, and the array's tap stripes tie it. The ports are met1 trunks on
-the left side of the array.
+10 uA in the N array and 12.5 uA in the P array, and BN and IBF give 10 uA
+and 20 uA. The speed-up devices DNSU and UPSU have their own cascode gate
+net CASSU, which the pump switches to the rail to turn the speed-up leg
+off. The body net B is also the source of every unit, and the array's tap
+stripes tie it. The P array's reference drain is the port RD. The ports of
+the reference, the cascode gates and the outputs are met1 trunks on the
+left side of the array.
 
-The unit sizes follow from the mirror_sigma row. The N array's single-unit
-reference carries its whole spread into every output's ratio, so the spread
-of one unit sets that row. At equal area a longer gate lowers the spread,
-because the device runs at a lower transconductance efficiency, and both
-units are therefore longer and larger than the plan's unit of about 25 um2
-at L of 0.8 um. The sizes were chosen from schematic runs of the mirror bench
-at several unit sizes. The runs of other sizes were exploratory and are not
-kept. At the chosen sizes, ``signoff sim signoff/primitives.toml mirror
---schematic`` at commit 0d92731 gave a sigma of 0.87% for the worst of both
-arrays, 0.72% for the N array alone and 0.66% for the P array alone.
+The unit sizes follow from the mirror_sigma row, which takes the worst
+output of both arrays. The N array's single-unit reference carries its whole
+spread into every output's ratio, so the spread of one N unit matters most.
+At equal gate area and current the spread of a unit falls with the square
+root of its W/L, since the transconductance per current does, so the N
+unit is long and narrow. The P unit of 8/2.4 um keeps a low spread because the pump
+no longer needs it to reach saturation at the top of the CPOUT range
+(block datasheet, section 5). Exploratory schematic runs of both arrays
+(not kept), 80 samples at tt each, gave a sigma of the worst output of 0.88%
+with the earlier N unit of 4/4 um and the P unit of 8/2.4 um, and 0.76%
+with the N unit of 3/5.3 um. The N array alone read 0.78% at 4/4 um, 0.59%
+at 3/5.3 um and 0.52% at 4/6 um.
 
-.. figure:: img/mirror_n_1x5x5x15b_w4l4c0p5_r3.png
+.. figure:: img/mirror_n_1x5x5x15b_w3l5p3c0p5_r3_s1.png
 
-   ``mirror_n_1x5x5x15b_w4l4c0p5_r3``, the N array, with its met1 trunks on
-   the left. Rendered by doc/render.py from the built GDS.
+   ``mirror_n_1x5x5x15b_w3l5p3c0p5_r3_s1``, the N array, with its met1
+   trunks on the left and the BP unit at the right of the bottom row.
+   Rendered by doc/render.py from the built GDS.
+
+.. figure:: img/mirror_p_4x4x12b_w8l2p4c0p5_r2_s1x2w6p4_rd.png
+
+   ``mirror_p_4x4x12b_w8l2p4c0p5_r2_s1x2w6p4_rd``, the P array, with the BN
+   and IBF units at the right of the bottom row. Rendered by doc/render.py
+   from the built GDS.
 
 1.1 Measured figures
 --------------------
 
 .. include:: primitives_tables.rst
 
-The systematic ratio error after extraction is 0.15% to 0.21%, all in the
-same sense, and comes from the wiring. The reference drain is compared with
-the output drains by the mirror_drain bench with every output at 0.9 V. In
-``signoff sim signoff/primitives.toml mirror_drain --schematic`` at commit
-0d92731 the N reference mirror drain sat 0.94 mV to 1.00 mV below the output
-mirror drains over the three corners, and the P reference mirror drain 1.6 mV
-to 3.5 mV below. The same comparison can't be made after extraction, because
-the inner nodes of the N array are not named in the extracted netlist that
-``signoff`` simulates (netgen matched that array with 15 symmetries). The
-mirror bench prints instead the ratio error with every output at 0.9 V. In
-``signoff sim signoff/primitives.toml mirror --samples 0`` at commit 0d92731
-it was 0.27% to 0.28% for the N outputs and -0.02% to 0.15% for the P
-outputs.
+The systematic ratio error after extraction is 0.15% to 0.23%, all in the
+same sense, and comes from the wiring. The bias outputs read 1.1% to 1.6%
+(BP) and 2.4% to 4.1% (BN and IBF) above their drawn ratios after
+extraction, the P ones mostly from their narrower fingers. The reference
+drain is compared with the output drains by the mirror_drain bench with
+every output at 0.9 V. In ``signoff sim signoff/primitives.toml
+mirror_drain --schematic`` at commit d1230ff the N reference mirror drain
+sat 0.42 mV to 0.53 mV below the output mirror drains over the three
+corners, and the P reference mirror drain 1.4 mV to 3.8 mV below. The same
+comparison can't be made after extraction, because the inner nodes of the
+arrays are not named in the extracted netlist that ``signoff`` simulates.
+The mirror bench prints instead the ratio error with every output at 0.9 V.
+In ``signoff sim signoff/primitives.toml mirror --samples 0`` at commit
+d1230ff it was 0.19% to 0.26% for the N outputs and -0.02% to 0.15% for
+the P outputs.
 
-Note that the P reference node, which the N array's FEED output drives in the
-pump, sits at 0.42 V at ss in the same run. The FEED output's mirror and
-cascode must fit under that voltage, which the pump benches will check.
+1.2 Area
+--------
 
-1.2 Area budget
----------------
-
-The first budget of 8,000 um2 did not close with units that meet
-mirror_sigma, and the plan's revised budget of 9,000 um2 gives the P array
-and the UP switch pairs with their ring 1,900 um2 and the N array in its
-deep-n-well ring 2,900 um2 (architecture section 1.7). The drawn arrays take
-1,768 um2 and 2,153 um2 without rings, and section 4 gives them with the
-drawn rings. The gate density is 0.43 in the N array and 0.52 in the P
-array. The area row on the block layout is the binding check.
+The arrays take 2,546 um2 (N) and 2,271 um2 (P) from LVS in ``signoff run
+signoff/primitives.toml`` at commit d1230ff. The bias stripe adds about
+250 um2 to the N array and about 500 um2 to the P array, because the stripe
+sits beside the bottom row only and leaves the space beside the upper row
+empty. The plan's shares are 3,300 um2 for the N group (the N array, the DN
+and DN_SU switch pairs and the deep-n-well ring) and 2,200 um2 for the P
+group (architecture section 1.7), and section 4 gives the arrays in their
+rings. The P group is over its share, and the floorplan must take the
+difference from another part or draw the P bias stripe beside both rows.
+The area row on the block layout is the binding check.
 
 2. Device rows
 ==============
@@ -361,8 +390,7 @@ side (dnw) to the cell it surrounds.
 
 .. include:: ring_tables.rst
 
-The plan's share for the P array also holds the UP switch pairs, so both
-arrays are over their shares as drawn. The 0.51 um clearance is set by the
+The shares hold the switch pairs as well. The 0.51 um clearance is set by the
 implant spacing at edges where the cell's outermost layer is a tap implant.
 The P array's top, bottom and right edges are n-well, which the n-tap ring's
 well joins, so a ring drawn closer on those sides is where the block layout

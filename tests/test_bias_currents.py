@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_bias_currents.py : bias outputs against their hand values
+# test_bias_currents.py : bias outputs against the drawn ratios
 # ----------------------------------------------------------------------------
 
 import math
@@ -15,14 +15,14 @@ DECK = ROOT / "benches" / "bias.sp"
 NETLIST = ROOT / "netlists" / "fastlock_cp.spice"
 FIGURES = ["ivcn_ua", "ivcp_ua", "ibf_ua"]
 
-# by hand: 10 uA into one N reference unit, FEED's five units give 50 uA to
+# from the drawn ratios: 10 uA into one N reference unit, FEED's five units give 50 uA to
 # four P reference units (12.5 uA each), and the bias stripes' fingers are
 # 3 of 3 um (N) and 6.4 of 8 um (P) wide
 HAND = {"ivcn_ua": 12.5 * 1 * 0.8, "ivcp_ua": 10.0 * 1, "ibf_ua": 12.5 * 2 * 0.8}
 
 
-def test_hand_values_from_the_drawn_arrays():
-    assert fastlock_cp.hand_bias_ua() == pytest.approx(HAND, rel=1e-12)
+def test_expected_values_from_the_drawn_arrays():
+    assert fastlock_cp.expected_bias_ua() == pytest.approx(HAND, rel=1e-12)
 
 
 @pytest.mark.parametrize("value, missed", [
@@ -43,9 +43,9 @@ def test_an_unread_current_is_a_miss(measured):
 
 
 @pytest.mark.slow
-def test_bias_currents_at_tt_against_hand(tmp_path):
+def test_bias_currents_at_tt_against_the_drawn_ratios(tmp_path):
     text = DECK.read_text().replace(".control", f".include {NETLIST}\n.control", 1)
     text = text.replace(".param iref", f".lib {bench_output.kit_library()} tt\n.param vdd=1.8 vddl=0.9\n.param iref", 1)
     done = bench_output.run_deck(tmp_path, "bias.sp", text)
     measured = bench_output.figures_of(done.stdout, FIGURES)
-    assert fastlock_cp.bias_misses(measured, fastlock_cp.hand_bias_ua()) == []
+    assert fastlock_cp.bias_misses(measured, fastlock_cp.expected_bias_ua()) == []

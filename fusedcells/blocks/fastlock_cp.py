@@ -1,37 +1,6 @@
 # ----------------------------------------------------------------------------
 # fastlock_cp.py : schematic of the fast-lock charge pump
 # ----------------------------------------------------------------------------
-"""Schematic of the block fastlock_cp, through Hdl21.
-
-IREF (10 uA) is sunk by the N array's reference, a low-voltage cascode
-reference.  DN, DNSU, UP and UPSU are the legs.  The P array's reference is
-not diode-connected.  Its drain runs through a copy of the UP switch, held
-on, to the replica node RPL, which the N array's FEED output drains with
-50 uA.  The servo holds RPL at CPOUT by moving the P gate line PG, so the P
-reference carries FEED's current with its drain where UP's is, and UP
-equals DN over the whole CPOUT range, also where the UP cascode leaves
-saturation.
-
-The cascode gates come from two diodes on the arrays' bias outputs: the N
-cascode gate VCN from an nfet diode fed by the P array's BN output, and the
-P cascode gate VCP from a pfet diode drained by the N array's BP output.
-That loop has a state without current.  A start-up circuit senses VCN: while
-VCN is below an nfet threshold, a weak pfet pulls the node START high and an
-nfet from VDD feeds VCN; once the loop runs, VCN holds START low and the
-feed is off.  The follower's bias current comes from the P array's IBF
-output, and the servo's tail sits on the N gate line.
-
-The speed-up cascode gates VCNSU and VCPSU are switched between the cascode
-gate line and the rail by FL, through transmission gates and pull devices
-driven by the slowed FL signals FLS and FLBS.  Each leg has its own switch
-pair; the speed-up pairs take UP or DN gated with FL at 1.8 V, so they stay
-steered to DMP while FL is low.  The normal pairs take the shifters'
-outputs directly.  DMP follows CPOUT through the follower, and the FL
-transmission gate joins CPOUT to RZ.
-
-The bias, the servo, the speed-up gating and the FL drivers are schematic
-cells of this module until the block layout draws them (build step 5).
-"""
 
 import math
 from dataclasses import dataclass
@@ -170,10 +139,10 @@ def slow(size: Sizing) -> Circuit:
 
 
 # ----------------------------------------------------------------------------
-# Bias currents by hand
+# Bias currents from the drawn ratios
 # ----------------------------------------------------------------------------
 
-def hand_bias_ua(iref_ua: float = 10.0, n_spec=None, p_spec=None) -> dict:
+def expected_bias_ua(iref_ua: float = 10.0, n_spec=None, p_spec=None) -> dict:
     """Each bias output's current from IREF and the drawn W/L ratios.
 
     The N unit carries IREF over the N reference's units, FEED sets the P
@@ -189,15 +158,15 @@ def hand_bias_ua(iref_ua: float = 10.0, n_spec=None, p_spec=None) -> dict:
     return {"ivcn_ua": p_unit * p_units["BN"], "ivcp_ua": n_unit * n_units["BP"], "ibf_ua": p_unit * p_units["IBF"]}
 
 
-def bias_misses(measured: dict, hand: dict, tolerance: float = 0.10) -> list[str]:
-    """Bias currents more than tolerance off their hand values, or not read."""
+def bias_misses(measured: dict, expected_ua: dict, tolerance: float = 0.10) -> list[str]:
+    """Bias currents more than tolerance off their expected values, or not read."""
     misses = []
-    for name, expected in hand.items():
+    for name, expected in expected_ua.items():
         value = measured.get(name)
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             misses.append(f"{name}: not read ({value!r})")
         elif abs(value / expected - 1) > tolerance:
-            misses.append(f"{name}: {value:.4g} uA against {expected:.4g} uA by hand")
+            misses.append(f"{name}: {value:.4g} uA against {expected:.4g} uA from the drawn ratios")
     return misses
 
 

@@ -1,25 +1,6 @@
 # ----------------------------------------------------------------------------
 # mirror_array.py : common-centroid cascoded current-mirror array
 # ----------------------------------------------------------------------------
-"""Cascoded current-mirror array of unit devices in common-centroid order.
-
-A unit is one drain with two fingers on each side of it.  With a cascode the
-unit reads S Gm x Gc D Gc x Gm S along the diffusion, where Gm is a mirror
-gate, Gc a cascode gate and x the uncontacted node between them.  Neighbouring
-units share their source, which is the body net.  The first device is the
-reference, a low-voltage cascode reference whose drain is the mirror gate net.
-Every row ends in a half-unit dummy at both sides, and grid cells that the
-placer leaves free hold dummy units.  All dummy gates are tied to the body.
-With a reference drain net the reference is not diode-connected, and its
-drain leaves on a port of its own, for a reference that is servoed from
-outside the array.
-
-Bias outputs are units of the same lengths outside the centroid placement,
-drawn as a short stripe of their own to the right of the bottom row, without
-dummies, since their accuracy matters little.  They share that row's gate bar
-bus and cascode buses, and their drains leave on met1 pins at the right side
-of the cell.
-"""
 
 from dataclasses import dataclass
 from numbers import Integral
