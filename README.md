@@ -29,8 +29,8 @@ The process kit is sky130A under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS`
 | fusedcells/tech.py | sky130A layers, design rules and grid |
 | fusedcells/draw/ | diffusion stripes, contacts, vias, buses, pins and labels |
 | fusedcells/primitives/ | device_row, mirror_array, switch_pair, the guard rings, the MiM capacitor and the common-centroid placer |
-| fusedcells/blocks/ | the pump's sub-blocks (level shifter, dump-node follower, fast-lock resistor switch) and the helpers that stack and route them |
-| fusedcells/checks/ | the guard-ring rule check, `python -m fusedcells.checks.ring GDS CELL[=KIND]...`, and the sign-off bench that runs it on a configuration's ringed cells |
+| fusedcells/blocks/ | the pump's schematic (fastlock_cp), its sub-blocks (level shifter, dump-node follower, fast-lock resistor switch) and the helpers that stack and route them |
+| fusedcells/checks/ | the guard-ring rule check, `python -m fusedcells.checks.ring GDS CELL[=KIND]...`, the sign-off bench that runs it on a configuration's ringed cells, and the P gate servo's loop gain at every corner, `python -m fusedcells.checks.servo_loop` |
 | fusedcells/cells.py | the cells that are signed off, with their sizes |
 | fusedcells/views.py | netlist, GDS and LEF writers |
 | benches/ | ngspice decks |
