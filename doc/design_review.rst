@@ -554,6 +554,8 @@ schematic gave DR26, a thin margin at ss.
        lies within 0.3% in both modes at tt, ss and ff, and the worst of
        the locked samples is -2.94% at ss. A 60-sample draw at ss reads a
        mean of -0.22% and a spread of 1.11% (datasheet, section 5). The
-       servo bench's settling rows and the bias currents against the drawn
-       ratios (tests/test_bias_currents.py). Not yet (build step 5): the
-       same rows on the extracted block.
+       servo bench's settling rows, the servo's phase margin of 45 degrees
+       or more at every corner (tests/test_servo_loop.py, 59 to 80 degrees
+       at commit 954acb2) and the bias currents against the drawn ratios
+       (tests/test_bias_currents.py). Not yet (build step 5): the same rows
+       on the extracted block.

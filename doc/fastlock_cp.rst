@@ -606,14 +606,37 @@ exploratory operating point (not kept), and a wider VCP diode that let BP
 saturate would push the P mirror into its knee. The diode current
 only sets VCP, which the P cascodes follow.
 
-Servo settling
---------------
+Servo loop
+----------
+
+The servo's loop is broken at its amplifier's input, which is driven with
+an AC source while a choke holds it at RPL for the operating point, and the
+loop gain is read as RPL's answer. The figures of ``python -m
+fusedcells.checks.servo_loop`` at commit 954acb2, with UP steered to CPOUT,
+are given in the following table. tests/test_servo_loop.py holds every
+corner at both levels to a phase margin of 45 degrees and checks the
+arithmetic on loops of known poles.
+
+======  =====  =============  ================  ==================
+Corner  CPOUT  Gain at 1 kHz  Unity gain (MHz)  Phase margin (deg)
+======  =====  =============  ================  ==================
+tt      0.9 V  1652           7.85              63.6
+tt      1.3 V  1670           7.76              58.8
+ss      0.9 V  1457           6.47              63.9
+ss      1.3 V  432            1.87              80.3
+ff      0.9 V  1693           9.18              63.9
+ff      1.3 V  1733           9.34              61.0
+======  =====  =============  ================  ==================
+
+The loop crosses unity at 2 MHz to 9 MHz with 58 to 80 degrees of margin.
+At ss with CPOUT at 1.3 V the P devices are near the edge of saturation,
+their transconductance falls and the loop slows, which is also where the
+servo does its work.
 
 The servo bench steps CPOUT by 20 mV, from 1.28 V to 1.3 V and back, with
 UP steered to CPOUT, and reads when the CPOUT current is back within 0.1%
-of its settled value. That takes 56 ns at tt, 115 ns at ss and 45 ns at ff
-in the same run, with at most a small overshoot at tt and ff and none at
-ss, so the servo's loop has one dominant pole as designed. Its arithmetic
+of its settled value. In ``signoff run signoff/fastlock_cp.toml`` at commit
+d1230ff that took 56 ns at tt, 115 ns at ss and 45 ns at ff. Its arithmetic
 is tested on a stand-in whose current settles with a set time constant
 (tests/test_servo_bench.py).
 
