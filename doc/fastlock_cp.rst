@@ -314,16 +314,17 @@ diode loads (4/1 um) and output devices of a fifth of their width, and an
 nfet_01v8 mirror of 1/2 um that turns the CPOUT side's current into the
 sink. PG therefore rises with RPL. The low-threshold loads keep the pair's
 drains high enough for an input at 1.3 V with VDD at 1.6 V. A poly resistor
-of about 50 kohm (sky130_fd_pr__res_xhigh_po_0p35, 8.75 um) joins RPL to
-DMP, so RPL is a low-impedance node and the loop has one dominant pole, at
-PG with the P array's gates. The amplifier compares RPL with CPOUT rather
+(sky130_fd_pr__res_xhigh_po_0p35, 8.75 um, 64 kohm at tt in an operating
+point of the kit's model alone, not kept) joins RPL to DMP, so RPL is a
+low-impedance node and the loop has one dominant pole, at PG with the P
+array's gates. The amplifier compares RPL with CPOUT rather
 than DMP, because DMP sits up to 9 mV below CPOUT while the follower
 carries 200 uA of dumped current in fast lock, and RPL would then leave the
 reference 9 mV more headroom than UP. In an exploratory run (not kept)
 with DMP as the reference input the fast-lock mismatch at ss was -0.65%,
 against -0.11% with CPOUT. The resistor then carries the follower's offset
-over 50 kohm into DMP, never into the loop filter, and the reference
-carries that current on top of FEED's, 20 nA or 0.04% of 50 uA per
+over 64 kohm into DMP, never into the loop filter, and the reference
+carries that current on top of FEED's, 16 nA or 0.03% of 50 uA per
 millivolt.
 
 The cascode gate VCN is the drain of an nfet_01v8 diode of 1.5/5.3 um fed

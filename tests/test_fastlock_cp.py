@@ -121,3 +121,17 @@ def test_an_unknown_port_fails():
     nets = {"A": "UP", "EN": "FL", "Y": "UPSU", "YB": "UPSUB", "VDD": "VDD", "VSS": "VSS", "Z": "X"}
     with pytest.raises(ValueError, match="unknown"):
         fastlock_cp._connect(module, {}, "steer", leaf.module(), leaf.ports, nets)
+
+
+# the servo's resistor in the netlist
+
+def test_a_repeated_resistor_fails():
+    circuit = fastlock_cp.servo(fastlock_cp.SIZING)
+    with pytest.raises(ValueError, match="resistor s repeats"):
+        circuit.resistor("s", "RPL", "DMP", "VSS", 1.0)
+
+
+def test_resistor_length_follows_the_sizing(netlist):
+    _, servo = subcircuits(netlist)["fastlock_cp_servo"]
+    length = re.search(r"^xr_s\n\+ [^\n]*\n\+ [^\n]*\n\+ l=(\S+) ", servo, flags=re.M).group(1)
+    assert float(length) == fastlock_cp.SIZING.servo_r
