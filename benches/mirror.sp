@@ -5,7 +5,8 @@
 * the drawn ratio and the mismatch set its current, and then at 0.9 V, where
 * the reference drain is compared with the output drains.  The P reference
 * drain is tied to its gate line here, as a low-voltage cascode reference.
-* The bias outputs are printed beside the worst and take no part in it.
+* The N array's bias output is printed beside the worst and takes no part
+* in it.
 *-----------------------------------------------------------------------------
 
 .param iref_n  = 10u
@@ -15,10 +16,8 @@
 .param vout    = 0.9
 .param hold    = 1
 
-* bias outputs against their reference, from the drawn W/L
+* bias output against its reference, from the drawn W/L
 .csparam ratio_bp  = 1
-.csparam ratio_bn  = {1 * 6.4 / 8 / 4}
-.csparam ratio_ibf = {2 * 6.4 / 8 / 4}
 
 vdd vdd 0 {vdd}
 
@@ -33,16 +32,14 @@ vmdn   nhold ndn 0
 vmdnsu nhold ndnsu 0
 vmbp   nhold nbp 0
 
-* P array and its bias
-xp pref pref pcas pcas pup pupsu pbn pibf vdd mirror_p_4x4x12b_w8l2p4c0p5_r2_s1x2w6p4_rd
+* P array
+xp pref pref pcas pcas pup pupsu vdd mirror_p_4x4x12b_w8l2p4c0p5_r2_rd
 ip    pref 0 {iref_p}
 epcas pcas pcas_i pref 0 1
 vpcas pcas_i 0 {-dvcas_p}
 bpout phold 0 v = {hold} * v(pref) + (1 - {hold}) * {vout}
 vmup   pup phold 0
 vmupsu pupsu phold 0
-vmbn   pbn phold 0
-vmibf  pibf phold 0
 
 .control
 op
@@ -52,8 +49,6 @@ let err_dnsu = 100 * (i(vmdnsu) / (15 * @in[dc]) - 1)
 let err_up   = 100 * (i(vmup) / (1 * @ip[dc]) - 1)
 let err_upsu = 100 * (i(vmupsu) / (3 * @ip[dc]) - 1)
 let err_bp   = 100 * (i(vmbp) / (ratio_bp * @in[dc]) - 1)
-let err_bn   = 100 * (i(vmbn) / (ratio_bn * @ip[dc]) - 1)
-let err_ibf  = 100 * (i(vmibf) / (ratio_ibf * @ip[dc]) - 1)
 
 let worst_n = err_feed
 if abs(err_dn) > abs(worst_n)
@@ -76,8 +71,6 @@ echo "ratio_err_pct = $&worst"
 echo "ratio_err_n_pct = $&worst_n"
 echo "ratio_err_p_pct = $&worst_p"
 echo "ratio_err_bp_pct = $&err_bp"
-echo "ratio_err_bn_pct = $&err_bn"
-echo "ratio_err_ibf_pct = $&err_ibf"
 echo "vref_n = $&vref_n"
 echo "vref_p = $&vref_p"
 

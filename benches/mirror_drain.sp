@@ -25,16 +25,14 @@ vmdn   nhold ndn 0
 vmdnsu nhold ndnsu 0
 vmbp   nhold nbp 0
 
-* P array and its bias
-xp pref pref pcas pcas pup pupsu pbn pibf vdd mirror_p_4x4x12b_w8l2p4c0p5_r2_s1x2w6p4_rd
+* P array
+xp pref pref pcas pcas pup pupsu vdd mirror_p_4x4x12b_w8l2p4c0p5_r2_rd
 ip    pref 0 {iref_p}
 epcas pcas pcas_i pref 0 1
 vpcas pcas_i 0 {-dvcas_p}
 bpout phold 0 v = {hold} * v(pref) + (1 - {hold}) * {vout}
 vmup   pup phold 0
 vmupsu pupsu phold 0
-vmbn   pbn phold 0
-vmibf  pibf phold 0
 
 .control
 op

@@ -78,6 +78,8 @@ let inside   = vector(2)
 let read_i   = vector(2)
 let read_v   = vector(2)
 let read_dmp = vector(2)
+let read_rpl = vector(2)
+let replica  = vector(2)
 let reach    = vector(2)
 * sign of the current into CPOUT in each state, in the inputs' order;
 * compose reads "1 -1" as the difference 0
@@ -116,7 +118,7 @@ alter @vcp[pwl] = [ $&wave ]
 
 * one run, saving only what is read
 if valid
-  save vcp#branch cpout xcp.dmp
+  save vcp#branch cpout xcp.dmp xcp.rpl
   tran $&period $&stop 0 $&period
   let finished = time[length(time) - 1]
   if finished lt stop * (1 - 1e-9)
@@ -146,6 +148,7 @@ if valid
   let read_i   = vector(states * expected)
   let read_v   = vector(states * expected)
   let read_dmp = vector(states * expected)
+  let read_rpl = vector(states * expected)
   let k = 0
   while k lt slots
     let state = floor(k / width)
@@ -162,6 +165,7 @@ if valid
         let read_i[rung]   = 1e6 * vcp#branch[index]
         let read_v[rung]   = cpout[index]
         let read_dmp[rung] = xcp.dmp[index]
+        let read_rpl[rung] = xcp.rpl[index]
       end
     end
     let k = k + 1
@@ -184,6 +188,7 @@ if valid
   if states gt 4
     let offset = 1000 * (read_dmp[4 * expected, 5 * expected - 1] - read_v[4 * expected, 5 * expected - 1])
   end
+  let replica = 1000 * (read_rpl[2 * expected, 3 * expected - 1] - read_dmp[2 * expected, 3 * expected - 1])
   let points = expected
 end
 * Every figure needs all five states read, the span to hold 0.5 V to 1.3 V,
@@ -248,6 +253,18 @@ if valid
   let mm = 200 * ((iup_f - idn_f) / (iup_f + idn_f) - (iup_n - idn_n) / (iup_n + idn_n))
   let result = mm[k] + fraction * (mm[k + 1] - mm[k])
   echo "mode_diff_pct = $&result"
+
+  * replica node less DMP with UP steered to CPOUT in normal mode, across
+  * the servo's resistor, at both ends of the range and at 0.9 V
+  let k = floor((0.5 - vlo) / step + 0.5)
+  let result = replica[k]
+  echo "replica_0v5_mv = $&result"
+  let k = floor((0.9 - vlo) / step + 0.5)
+  let result = replica[k]
+  echo "replica_0v9_mv = $&result"
+  let k = floor((1.3 - vlo) / step + 0.5)
+  let result = replica[k]
+  echo "replica_1v3_mv = $&result"
 
   * follower offset with both legs dumping
   if states gt 4

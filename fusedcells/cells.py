@@ -7,7 +7,7 @@ from .primitives.mim import MimSpec
 from .primitives.mirror_array import MirrorDevice, MirrorSpec
 from .primitives.switch_pair import GateSpec, SwitchSpec
 
-# pump mirror arrays, each with its bias outputs beside the bottom row
+# pump mirror arrays; the N array's bias output sits beside its bottom row
 N_ARRAY = MirrorSpec(
     kind="nfet_01v8", w=3.0, l=5.3, cascode_l=0.5, rows=3,
     devices=(MirrorDevice("REF", 1), MirrorDevice("FEED", 5), MirrorDevice("DN", 5),
@@ -19,7 +19,7 @@ P_ARRAY = MirrorSpec(
     kind="pfet_01v8", w=8.0, l=2.4, cascode_l=0.5, rows=2,
     devices=(MirrorDevice("REF", 4), MirrorDevice("UP", 4),
              MirrorDevice("UPSU", 12, cascode_gate="CASSU")),
-    bias=(MirrorDevice("BN", 1), MirrorDevice("IBF", 2)), bias_w=6.4, reference_drain="RD",
+    reference_drain="RD",
 )
 
 # a plain two-device mirror, to exercise the generator without cascodes

@@ -15,10 +15,10 @@ DECK = ROOT / "benches" / "bias.sp"
 NETLIST = ROOT / "netlists" / "fastlock_cp.spice"
 FIGURES = ["ivcn_ua", "ivcp_ua", "ibf_ua"]
 
-# from the drawn ratios: 10 uA into one N reference unit, FEED's five units give 50 uA to
-# four P reference units (12.5 uA each), and the bias stripes' fingers are
-# 3 of 3 um (N) and 6.4 of 8 um (P) wide
-HAND = {"ivcn_ua": 12.5 * 1 * 0.8, "ivcp_ua": 10.0 * 1, "ibf_ua": 12.5 * 2 * 0.8}
+# from the drawn ratios: 10 uA into one N reference unit of two 3 um fingers,
+# the PB feed's two fingers of 3 um give the PB diode's two fingers of 8 um
+# 10 uA, and its outputs have two and four such fingers; BP is one N unit
+HAND = {"ivcn_ua": 10.0 * 2 / 2, "ivcp_ua": 10.0 * 1, "ibf_ua": 10.0 * 4 / 2}
 
 
 def test_expected_values_from_the_drawn_arrays():

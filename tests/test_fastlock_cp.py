@@ -54,15 +54,17 @@ def terminals(body: str, instance: str) -> list[str]:
 
 
 def test_iref_is_the_only_reference(netlist):
-    # IREF flows into the N reference; the servo's tail only takes its gate line
+    # IREF flows into the N reference; the servo's tail, the PB feed and the
+    # VHI sink only take its gate line
     _, body = subcircuits(netlist)["fastlock_cp"]
     assert terminals(body, "n_array")[0] == "IREF"
     users = sorted(name for name, nets in re.findall(r"^x(\w+)\n\+ ([^\n]*)\n", body, flags=re.M)
                    if "IREF" in nets.split())
-    assert users == ["n_array", "servo"]
-    ports, servo = subcircuits(netlist)["fastlock_cp_servo"]
-    assert terminals(body, "servo")[ports.index("NG")] == "IREF"
-    assert re.findall(r"^\+ (\S+) NG (\S+) ", servo, flags=re.M) == [("T", "VSS")]
+    assert users == ["bias", "n_array", "servo"]
+    for cell, expected in (("servo", [("T", "VSS")]), ("bias", [("PB", "VSS"), ("PB", "VSS"), ("VHI", "VSS")])):
+        ports, inner = subcircuits(netlist)[f"fastlock_cp_{cell}"]
+        assert terminals(body, cell)[ports.index("NG")] == "IREF"
+        assert re.findall(r"^\+ (\S+) NG (\S+) ", inner, flags=re.M) == expected
 
 
 # replica and servo: PG must rise with RPL and fall with CPOUT
@@ -82,7 +84,9 @@ def test_the_p_reference_feeds_the_replica_node(netlist):
 
 
 @pytest.mark.parametrize("device, drain, gate", [
-    ("in_p", "A", "RPL"), ("in_n", "B", "CPOUT"), ("source", "PG", "A"),
+    ("in_p", "MA", "RPL"), ("in_n", "MB", "CPOUT"), ("cas_a", "A", "VDD"), ("cas_b", "B", "VHI"),
+    ("pin_p", "DA", "RPL"), ("pin_n", "XB", "CPOUT"), ("pin_lo", "DB", "VLO"),
+    ("pcross_a", "B", "DA"), ("pcross_b", "A", "DB"), ("source", "PG", "A"),
     ("turn", "C", "B"), ("sink_c", "C", "C"), ("sink", "PG", "C"),
 ])
 def test_servo_senses_in_the_right_sense(netlist, device, drain, gate):
@@ -96,15 +100,21 @@ def test_servo_resistor_joins_rpl_to_dmp(netlist):
     assert re.search(r"^xr_s\n\+ RPL DMP VSS \n\+ sky130_fd_pr__res_xhigh_po_0p35\n", servo, flags=re.M)
 
 
-def test_the_start_up_feed_is_turned_off_by_vcn(netlist):
-    _, body = subcircuits(netlist)["fastlock_cp_bias"]
+def test_the_bias_does_not_pass_through_the_servo(netlist):
+    # PB hangs on the N gate line without a cascode, and VCN and IBF hang on PB
+    cells = subcircuits(netlist)
+    _, body = cells["fastlock_cp_bias"]
 
     def terminals(name):
         return re.search(rf"^xm_{name}\n\+ ([^\n]*)\n", body, flags=re.M).group(1).split()
 
-    assert terminals("start_sense") == ["START", "VCN", "VSS", "VSS"]
-    assert terminals("start_pullup") == ["START", "VSS", "VDD", "VDD"]
-    assert terminals("start_feed") == ["VDD", "START", "VCN", "VSS"]
+    assert terminals("pb_feed_0") == ["PB", "NG", "VSS", "VSS"]
+    assert terminals("pb_diode_0") == ["PB", "PB", "VDD", "VDD"]
+    assert terminals("pb_vcn_0") == ["VCN", "PB", "VDD", "VDD"]
+    assert terminals("pb_ibf_0") == ["IBF", "PB", "VDD", "VDD"]
+    assert "PG" not in cells["fastlock_cp_bias"][0]
+    p_array = [name for name in cells if name.startswith("mirror_p_")]
+    assert len(p_array) == 1 and cells[p_array[0]][0] == ["REF", "RD", "CAS", "CASSU", "UP", "UPSU", "B"]
 
 
 def test_a_port_left_open_fails():

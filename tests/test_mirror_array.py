@@ -225,7 +225,7 @@ def test_cell_name_of_n_array(array):
 
 
 def test_cell_name_of_p_array(pumps):
-    assert pumps["p"].name == "mirror_p_4x4x12b_w8l2p4c0p5_r2_s1x2w6p4_rd"
+    assert pumps["p"].name == "mirror_p_4x4x12b_w8l2p4c0p5_r2_rd"
 
 
 @pytest.mark.parametrize("change", [{"w": SPEC.w + 0.5}, {"l": SPEC.l / 2}, {"cascode_l": 1.0}, {"rows": 1}])

@@ -30,8 +30,7 @@ def run_bench(tmp_path, errors: dict, n_cell="stub_n", p_cell="stub_p") -> dict:
 
 
 def errors(**given):
-    base = {"efeed": 0.0, "edn": 0.0, "ednsu": 0.0, "eup": 0.0, "eupsu": 0.0,
-            "ebp": 0.0, "ebn": 0.0, "eibf": 0.0}
+    base = {"efeed": 0.0, "edn": 0.0, "ednsu": 0.0, "eup": 0.0, "eupsu": 0.0, "ebp": 0.0}
     base.update(given)
     return base
 
@@ -78,13 +77,11 @@ def test_worst_of_both_arrays(tmp_path, given, worst):
     assert run_bench(tmp_path, errors(**given))["ratio_err_pct"] == pytest.approx(worst, abs=1e-6)
 
 
-# bias outputs read back and stay out of the worst
+# the bias output reads back and stays out of the worst
 
-def test_bias_outputs_read_back_outside_the_worst(tmp_path):
-    figures = run_bench(tmp_path, errors(ebp=5.0, ebn=-6.0, eibf=7.0, edn=0.5))
+def test_bias_output_reads_back_outside_the_worst(tmp_path):
+    figures = run_bench(tmp_path, errors(ebp=5.0, edn=0.5))
     assert figures["ratio_err_bp_pct"] == pytest.approx(5.0, abs=1e-6)
-    assert figures["ratio_err_bn_pct"] == pytest.approx(-6.0, abs=1e-6)
-    assert figures["ratio_err_ibf_pct"] == pytest.approx(7.0, abs=1e-6)
     assert figures["ratio_err_pct"] == pytest.approx(0.5, abs=1e-6)
 
 

@@ -15,7 +15,8 @@ STUB = ROOT / "tests" / "cases" / "pump_stub.sp"
 
 CURRENTS  = ["iup_ua", "idn_ua", "iup_fl_ua", "idn_fl_ua", "ratio_up", "ratio_dn"]
 MISMATCH  = ["mismatch_pct", "mismatch_at_v", "mismatch_fl_pct", "mismatch_fl_at_v", "mode_diff_pct"]
-FIGURES   = CURRENTS + MISMATCH + ["follower_offset_mv"]
+REPLICA   = ["replica_0v5_mv", "replica_0v9_mv", "replica_1v3_mv"]
+FIGURES   = CURRENTS + MISMATCH + ["follower_offset_mv"] + REPLICA
 HEADROOM  = [f"{leg}_{side}_v" for leg in ("up_n", "dn_n", "up_fl", "dn_fl") for side in ("lo", "hi")]
 EVERY     = FIGURES + HEADROOM
 
@@ -25,7 +26,7 @@ BASE = {"vdd": 1.8, "vddl": 0.9, "vout": 0.9, "iref": "10u",
         "kup": 5, "kdn": 5, "kup_su": 15, "kdn_su": 15,
         "slope_up": 0, "slope_dn": 0, "slope_up_su": 0, "slope_dn_su": 0, "bend": 0,
         "bump": 0, "bump_su": 0, "bump_at": 0.9, "bump_width": 0.005,
-        "offset": 0, "offset_slope": 0, "rdump": 1e-3,
+        "offset": 0, "offset_slope": 0, "rdump": 1e-3, "replica": 0, "replica_slope": 0,
         "vfail": 2, "vfail_fl": 2, "MC_MM_SWITCH": 0}
 
 IREF         = 10.0
@@ -301,10 +302,30 @@ def test_a_sample_leaves_out_the_follower_offset(tmp_path):
         (tmp_path / folder).mkdir()
     nominal = run_bench(tmp_path / "nominal", **given)
     output = run_text(tmp_path / "sample", MC_MM_SWITCH=1, **given)
-    figures = checked(output, CURRENTS + MISMATCH)
+    figures = checked(output, CURRENTS + MISMATCH + REPLICA)
     assert "follower_offset_mv" not in printed(output)
     for name, value in figures.items():
         assert value == pytest.approx(nominal[name], rel=1e-6, abs=1e-9), name
+
+
+# ----------------------------------------------------------------------------
+# Replica node against DMP
+# ----------------------------------------------------------------------------
+
+# replica + replica_slope (CPOUT - 0.9 V), read at 0.5 V, 0.9 V and 1.3 V in
+# both signs of the slope, so that the two ends can't be swapped
+@pytest.mark.parametrize("replica, slope", [(0.5, 10), (-0.5, -10)], ids=["rising", "falling"])
+def test_the_replica_reads_back_at_each_level(tmp_path, replica, slope):
+    figures = run_bench(tmp_path, REPLICA, replica=replica, replica_slope=slope)
+    for name, level in zip(REPLICA, (0.5, 0.9, 1.3)):
+        assert figures[name] == pytest.approx(replica + slope * (level - CENTRE), abs=1e-3), name
+
+
+def test_the_replica_is_read_with_up_in_normal_mode(tmp_path):
+    # DN dumps through rdump in this state and moves DMP; the replica is
+    # taken against DMP, so it stays where it is set
+    figures = run_bench(tmp_path, REPLICA, replica=2, rdump=100)
+    assert figures["replica_0v9_mv"] == pytest.approx(2, abs=1e-3)
 
 
 # ----------------------------------------------------------------------------

@@ -114,8 +114,12 @@ def test_a_netlist_without_the_servo_fails():
         servo_loop.broken(".SUBCKT other A B\n.ENDS\n")
 
 
-def test_a_netlist_whose_servo_input_moved_fails():
-    text = NETLIST.read_text().replace("+ A RPL T VSS", "+ A RPLX T VSS")
+@pytest.mark.parametrize("line, moved", [
+    ("+ MA RPL T VSS", "+ MA RPLX T VSS"),
+    ("+ DA RPL TP VDD", "+ DA RPLX TP VDD"),
+], ids=["N pair", "P pair"])
+def test_a_netlist_whose_servo_input_moved_fails(line, moved):
+    text = NETLIST.read_text().replace(line, moved)
     with pytest.raises(servo_loop.LoopError, match="exactly once"):
         servo_loop.broken(text)
 
@@ -124,8 +128,8 @@ def test_the_break_sits_inside_the_servo():
     text = servo_loop.broken(NETLIST.read_text())
     servo = text[text.index(servo_loop.SERVO):]
     servo = servo[:servo.index(".ENDS")]
-    assert servo_loop.BROKEN_INPUT in servo and servo_loop.BREAK in servo
-    assert servo_loop.INPUT not in text
+    assert all(line in servo for line in servo_loop.BROKEN_INPUTS) and servo_loop.BREAK in servo
+    assert not any(line in text for line in servo_loop.INPUTS)
 
 
 def test_unknown_passives_fail(tmp_path):

@@ -29,18 +29,34 @@ class Sizing:
     # cascode gate diodes, (w, l, fingers)
     diode_n: tuple = (1.5, 5.3, 1)
     diode_p: tuple = (4.0, 2.4, 1)
-    # P gate servo: input pair, tail on the N gate line, loads, output devices, (w, l)
+    # P bias line PB: uncascoded feed on the N gate line and its diode, 10 uA,
+    # (w, l, fingers); the arrays' units are two fingers each
+    pb_feed: tuple = (3.0, 5.3, 2)
+    pb_diode: tuple = (8.0, 2.4, 2)
+    # outputs on PB, (w, l, fingers): N cascode diode, follower bias, VLO
+    pb_vcn: tuple = (8.0, 2.4, 2)
+    pb_ibf: tuple = (8.0, 2.4, 4)
+    pb_vlo: tuple = (8.0, 2.4, 1)
+    # clamp levels: VLO a resistor to VSS, VHI a resistor from VDD with a sink
+    # on the N gate line; xhigh poly of 0.35 um, lengths in um
+    vlo_r: float = 3.3
+    vhi_r: float = 3.55
+    vhi_sink: tuple = (3.0, 5.3)
+    # P gate servo, N side: input pair, tail on the N gate line, cascodes,
+    # loads, output devices, (w, l)
     servo_pair: tuple = (4.0, 1.0)
     servo_tail: tuple = (3.0, 5.3)
+    servo_cas: tuple = (4.0, 1.0)
     servo_load: tuple = (4.0, 1.0)
     servo_source: tuple = (0.8, 1.0)
     servo_sink: tuple = (1.0, 2.0)
+    # P gate servo, P side: input pair, tail on PB (w, l, fingers), loads and
+    # the mirrors that add their currents into the N side's loads
+    servo_ppair: tuple = (2.0, 2.0)
+    servo_ptail: tuple = (8.0, 2.4, 1)
+    servo_pload: tuple = (4.0, 1.0)
     # replica node to DMP, xhigh poly of 0.35 um, length in um
     servo_r: float = 8.75
-    # start-up: VCN sense nfet, START pull-up pfet and VCN feed nfet, (w, l)
-    sense: tuple = (1.0, 1.0)
-    pullup: tuple = (0.42, 4.0)
-    feed: tuple = (0.42, 1.0)
     # gate logic at 1.8 V: nand and inverter widths, l 0.15
     logic_n: float = 1.0
     logic_p: float = 2.0
@@ -63,18 +79,33 @@ def _mos(circuit: Circuit, name: str, kind: str, d: str, g: str, s: str, b: str,
 
 
 def bias(size: Sizing) -> Circuit:
-    """Cascode gate diodes, start-up feed and the speed-up cascode gate switches."""
-    circuit = Circuit(f"{NAME}_bias", ["VCN", "VCP", "VCNSU", "VCPSU", "FLS", "FLBS", "VDD", "VSS"])
+    """Cascode gate diodes, the P bias line and its outputs, the clamp levels and
+    the speed-up cascode gate switches."""
+    circuit = Circuit(f"{NAME}_bias", ["VCN", "VCP", "VCNSU", "VCPSU", "FLS", "FLBS", "NG", "PB", "IBF",
+                                       "VLO", "VHI", "VDD", "VSS"])
     w, l, n = size.diode_n
     _mos(circuit, "diode_n", "nfet_01v8", "VCN", "VCN", "VSS", "VSS", w, l, n)
     w, l, n = size.diode_p
     _mos(circuit, "diode_p", "pfet_01v8", "VCP", "VCP", "VDD", "VDD", w, l, n)
-    w, l = size.sense
-    _mos(circuit, "start_sense", "nfet_01v8", "START", "VCN", "VSS", "VSS", w, l)
-    w, l = size.pullup
-    _mos(circuit, "start_pullup", "pfet_01v8", "START", "VSS", "VDD", "VDD", w, l)
-    w, l = size.feed
-    _mos(circuit, "start_feed", "nfet_01v8", "VDD", "START", "VCN", "VSS", w, l)
+
+    # PB from the N gate line without a cascode, so it needs no VCN
+    w, l, n = size.pb_feed
+    _mos(circuit, "pb_feed", "nfet_01v8", "PB", "NG", "VSS", "VSS", w, l, n)
+    w, l, n = size.pb_diode
+    _mos(circuit, "pb_diode", "pfet_01v8", "PB", "PB", "VDD", "VDD", w, l, n)
+    w, l, n = size.pb_vcn
+    _mos(circuit, "pb_vcn", "pfet_01v8", "VCN", "PB", "VDD", "VDD", w, l, n)
+    w, l, n = size.pb_ibf
+    _mos(circuit, "pb_ibf", "pfet_01v8", "IBF", "PB", "VDD", "VDD", w, l, n)
+
+    # clamp levels of the servo
+    w, l, n = size.pb_vlo
+    _mos(circuit, "pb_vlo", "pfet_01v8", "VLO", "PB", "VDD", "VDD", w, l, n)
+    circuit.resistor("vlo", "VLO", "VSS", "VSS", size.vlo_r)
+    w, l = size.vhi_sink
+    _mos(circuit, "vhi_sink", "nfet_01v8", "VHI", "NG", "VSS", "VSS", w, l)
+    circuit.resistor("vhi", "VDD", "VHI", "VSS", size.vhi_r)
+
     wn, wp = size.cassw
     # VCNSU: VCN while FL is high, VSS while it is low
     _mos(circuit, "pass_nn", "nfet_01v8_lvt", "VCNSU", "FLS", "VCN", "VSS", wn, 0.15)
@@ -88,20 +119,25 @@ def bias(size: Sizing) -> Circuit:
 
 
 def servo(size: Sizing) -> Circuit:
-    """P gate line PG from the replica node RPL against CPOUT.
+    """P gate line PG from the replica node RPL against CPOUT, held within VLO to VHI.
 
-    A symmetrical OTA whose output sources a fifth of the RPL side's load
-    current and sinks a fifth of the CPOUT side's, so PG rises with RPL.
-    The resistor from RPL to DMP makes RPL a low-impedance node, so the
-    loop has one dominant pole, at PG with the P array's gates.
+    An N pair and a P pair work into the same loads, the N pair from
+    mid-range up and the P pair from mid-range down, so the servo starts
+    from any CPOUT.  The resistor from RPL to DMP makes RPL a low-impedance
+    node, so the loop has one dominant pole, at PG with the P array's gates.
     """
-    circuit = Circuit(f"{NAME}_servo", ["RPL", "DMP", "CPOUT", "PG", "NG", "VDD", "VSS"])
+    circuit = Circuit(f"{NAME}_servo", ["RPL", "DMP", "CPOUT", "PG", "NG", "PB", "VLO", "VHI", "VDD", "VSS"])
     circuit.resistor("s", "RPL", "DMP", "VSS", size.servo_r)
+
+    # N pair; the cascode on the CPOUT side starves it once CPOUT nears VHI
     w, l = size.servo_pair
-    _mos(circuit, "in_p", "nfet_01v8_lvt", "A", "RPL", "T", "VSS", w, l)
-    _mos(circuit, "in_n", "nfet_01v8_lvt", "B", "CPOUT", "T", "VSS", w, l)
+    _mos(circuit, "in_p", "nfet_01v8_lvt", "MA", "RPL", "T", "VSS", w, l)
+    _mos(circuit, "in_n", "nfet_01v8_lvt", "MB", "CPOUT", "T", "VSS", w, l)
     w, l = size.servo_tail
     _mos(circuit, "tail", "nfet_01v8", "T", "NG", "VSS", "VSS", w, l)
+    w, l = size.servo_cas
+    _mos(circuit, "cas_a", "nfet_01v8_lvt", "A", "VDD", "MA", "VSS", w, l)
+    _mos(circuit, "cas_b", "nfet_01v8_lvt", "B", "VHI", "MB", "VSS", w, l)
     w, l = size.servo_load
     _mos(circuit, "load_a", "pfet_01v8_lvt", "A", "A", "VDD", "VDD", w, l)
     _mos(circuit, "load_b", "pfet_01v8_lvt", "B", "B", "VDD", "VDD", w, l)
@@ -111,6 +147,21 @@ def servo(size: Sizing) -> Circuit:
     w, l = size.servo_sink
     _mos(circuit, "sink_c", "nfet_01v8", "C", "C", "VSS", "VSS", w, l)
     _mos(circuit, "sink", "nfet_01v8", "PG", "C", "VSS", "VSS", w, l)
+
+    # P pair; the device on VLO in series on the CPOUT side starves it once
+    # CPOUT nears VLO.  Its loads are mirrored into the N side's loads, the
+    # RPL side's into B and the CPOUT side's into A.
+    w, l = size.servo_ppair
+    _mos(circuit, "pin_p", "pfet_01v8_lvt", "DA", "RPL", "TP", "VDD", w, l)
+    _mos(circuit, "pin_n", "pfet_01v8_lvt", "XB", "CPOUT", "TP", "VDD", w, l)
+    _mos(circuit, "pin_lo", "pfet_01v8_lvt", "DB", "VLO", "XB", "VDD", w, l)
+    w, l, n = size.servo_ptail
+    _mos(circuit, "ptail", "pfet_01v8", "TP", "PB", "VDD", "VDD", w, l, n)
+    w, l = size.servo_pload
+    _mos(circuit, "pload_a", "nfet_01v8_lvt", "DA", "DA", "VSS", "VSS", w, l)
+    _mos(circuit, "pload_b", "nfet_01v8_lvt", "DB", "DB", "VSS", "VSS", w, l)
+    _mos(circuit, "pcross_a", "nfet_01v8_lvt", "B", "DA", "VSS", "VSS", w, l)
+    _mos(circuit, "pcross_b", "nfet_01v8_lvt", "A", "DB", "VSS", "VSS", w, l)
     return circuit
 
 
@@ -142,20 +193,29 @@ def slow(size: Sizing) -> Circuit:
 # Bias currents from the drawn ratios
 # ----------------------------------------------------------------------------
 
-def expected_bias_ua(iref_ua: float = 10.0, n_spec=None, p_spec=None) -> dict:
-    """Each bias output's current from IREF and the drawn W/L ratios.
+def expected_bias_ua(iref_ua: float = 10.0, n_spec=None, size: Sizing = SIZING) -> dict:
+    """Each bias current from IREF and the drawn W/L ratios.
 
-    The N unit carries IREF over the N reference's units, FEED sets the P
-    reference, and a bias unit scales by its finger width over the array's.
+    The N unit carries IREF over the N reference's units.  BP is a unit of the
+    N array, and the PB feed sets PB, whose outputs scale by their width over
+    the PB diode's; devices of one line share their length.
     """
     n_spec = n_spec or cells.N_ARRAY
-    p_spec = p_spec or cells.P_ARRAY
-    n_units = {device.name: device.units * n_spec.bias_width / n_spec.w for device in n_spec.bias}
-    p_units = {device.name: device.units * p_spec.bias_width / p_spec.w for device in p_spec.bias}
     n_unit = iref_ua / n_spec.devices[0].units
-    feed = n_unit * next(device.units for device in n_spec.devices if device.name == "FEED")
-    p_unit = feed / p_spec.devices[0].units
-    return {"ivcn_ua": p_unit * p_units["BN"], "ivcp_ua": n_unit * n_units["BP"], "ibf_ua": p_unit * p_units["IBF"]}
+    n_units = {device.name: device.units * n_spec.bias_width / n_spec.w for device in n_spec.bias}
+    w, l, fingers = size.pb_feed
+    if l != n_spec.l:
+        raise ValueError(f"the PB feed's length {l} is not the N array's {n_spec.l}")
+    # an array unit is two fingers of the array's width
+    pb = n_unit * fingers * w / (2 * n_spec.w)
+
+    def on_pb(device):
+        width, length, count = device
+        if length != size.pb_diode[1]:
+            raise ValueError(f"a PB output's length {length} is not the PB diode's {size.pb_diode[1]}")
+        return pb * count * width / (size.pb_diode[2] * size.pb_diode[0])
+
+    return {"ivcn_ua": on_pb(size.pb_vcn), "ivcp_ua": n_unit * n_units["BP"], "ibf_ua": on_pb(size.pb_ibf)}
 
 
 def bias_misses(measured: dict, expected_ua: dict, tolerance: float = 0.10) -> list[str]:
@@ -226,14 +286,15 @@ def build(size: Sizing = SIZING, n_array=None, p_array=None) -> Schematic:
     place("n_array", "n", {"REF": "IREF", "CAS": "VCN", "CASSU": "VCNSU", "FEED": "RPL",
                            "DN": "SDN", "DNSU": "SDNSU", "BP": "VCP", "B": "VSS"})
     place("p_array", "p", {"REF": "PG", "RD": "PRD", "CAS": "VCP", "CASSU": "VCPSU", "UP": "SUP",
-                           "UPSU": "SUPSU", "BN": "VCN", "IBF": "IBF", "B": "VDD"})
+                           "UPSU": "SUPSU", "B": "VDD"})
 
     # P reference through a copy of the UP switch, held on, to the replica node
     place("sw_rep", "up", {"S": "PRD", "DA": "RPL", "GA": "VSS", "DB": "RPL", "GB": "VDD", "B": "VDD"})
     place("servo", "servo", {"RPL": "RPL", "DMP": "DMP", "CPOUT": "CPOUT", "PG": "PG", "NG": "IREF",
-                             "VDD": "VDD", "VSS": "VSS"})
+                             "PB": "PB", "VLO": "VLO", "VHI": "VHI", "VDD": "VDD", "VSS": "VSS"})
     place("bias", "bias", {"VCN": "VCN", "VCP": "VCP", "VCNSU": "VCNSU", "VCPSU": "VCPSU",
-                           "FLS": "FLS", "FLBS": "FLBS", "VDD": "VDD", "VSS": "VSS"})
+                           "FLS": "FLS", "FLBS": "FLBS", "NG": "IREF", "PB": "PB", "IBF": "IBF",
+                           "VLO": "VLO", "VHI": "VHI", "VDD": "VDD", "VSS": "VSS"})
 
     # level shifters
     for tag in ("UP", "DN", "FL"):

@@ -14,13 +14,15 @@ import tomllib
 from pathlib import Path
 
 SERVO = ".SUBCKT fastlock_cp_servo"
-INPUT = "xm_in_p\n+ A RPL T VSS"
-BROKEN_INPUT = "xm_in_p\n+ A RPLI T VSS"
+
+# the servo's inputs on RPL, N pair and P pair, and the same broken off RPL
+INPUTS = ("xm_in_p\n+ MA RPL T VSS", "xm_pin_p\n+ DA RPL TP VDD")
+BROKEN_INPUTS = tuple(line.replace(" RPL ", " RPLI ") for line in INPUTS)
 
 # RPLI follows RPL at DC through the choke and takes the AC drive through the capacitor
 BREAK = "lbreak RPLI RPL 1e9\ncinj RPLI inj 1\nvinj inj 0 dc 0 ac 1\n"
 
-LEVELS = (0.9, 1.3)
+LEVELS = (0.5, 0.9, 1.3)
 MIN_MARGIN_DEG = 45.0
 
 # the kit's corner sections, with the passives of the corner's own res and cap
@@ -76,10 +78,11 @@ def broken(netlist: str) -> str:
     if start < 0 or end < 0:
         raise LoopError("the netlist has no servo subcircuit")
     body = netlist[start:end]
-    if body.count(INPUT) != 1 or netlist.count(INPUT) != 1:
-        raise LoopError("the servo's input device is not found exactly once")
-    body = body.replace(INPUT, BROKEN_INPUT) + BREAK
-    return netlist[:start] + body + netlist[end:]
+    for line, broken_line in zip(INPUTS, BROKEN_INPUTS):
+        if body.count(line) != 1 or netlist.count(line) != 1:
+            raise LoopError(f"the servo's input {line.split()[0]} is not found exactly once")
+        body = body.replace(line, broken_line)
+    return netlist[:start] + body + BREAK + netlist[end:]
 
 
 def margin(frequencies: list[float], gain: list[complex]) -> dict:

@@ -13,11 +13,9 @@ fdnsu  DNSU B vsense {15 * (1 + ednsu / 100)}
 fbp    BP B vsense {1 * (1 + ebp / 100)}
 .ends
 
-.subckt stub_p REF RD CAS CASSU UP UPSU BN IBF B
+.subckt stub_p REF RD CAS CASSU UP UPSU B
 vsense r RD 0
 rref   B r 20k
 fup    B UP vsense {1 * (1 + eup / 100)}
 fupsu  B UPSU vsense {3 * (1 + eupsu / 100)}
-fbn    B BN vsense {0.2 * (1 + ebn / 100)}
-fibf   B IBF vsense {0.4 * (1 + eibf / 100)}
 .ends

@@ -4,7 +4,8 @@
 * 1 + slope (CPOUT - 0.9) + bend max(CPOUT - 0.9, 0), and a normal or
 * speed-up UP leg may add a triangular bump (relative) about bump_at.
 * DMP sits offset + offset_slope (CPOUT - 0.9) millivolts above CPOUT,
-* behind rdump.
+* behind rdump, and the replica node RPL replica + replica_slope
+* (CPOUT - 0.9) millivolts above DMP.
 *-----------------------------------------------------------------------------
 
 .subckt stub_pump VDD VDDL VSS IREF UP_L DN_L FL_L CPOUT RZ
@@ -39,6 +40,9 @@ bdn_su_dump dmp   VSS   i = 1u * v(dn_su) * (1 - v(dn_on) * v(fl_on))
 * follower
 bhold hold VSS v = v(CPOUT) + 1m * ({offset} + {offset_slope} * v(shape))
 rdump dmp  hold {rdump}
+
+* replica node, replica + replica_slope (CPOUT - 0.9) millivolts above DMP
+brpl rpl VSS v = v(dmp) + 1m * ({replica} + {replica_slope} * v(shape))
 
 * fast-lock switch, open in DC
 rz RZ CPOUT 1g
