@@ -91,7 +91,7 @@ The findings are listed in the following table.
      - In part: the drawn arrays are measured in the primitives datasheet,
        which finds that the 8,000 um2 budget does not close with the units
        that meet mirror_sigma. The arrays the block uses take 2,546 um2 (N)
-       and 2,271 um2 (P) with their bias units (DR23). Not yet (build step
+       and 1,781 um2 (P) (DR23). Not yet (build step
        5): the area row on the block layout.
    * - DR6
      - Every n-well over the deep n-well joins its net, so a VDDL inverter
@@ -528,13 +528,13 @@ schematic gave DR26, a thin margin at ss.
        placement, so the arrays hold only the reference and the pump legs.
        The floorplan is drawn first as outline boxes (the plan, section
        1.7).
-     - In part: both arrays with their bias stripes are signed off in
-       ``signoff run signoff/primitives.toml`` at commit d1230ff with
-       mirror_ratio 0.15% to 0.23% and mirror_sigma 0.77% after
-       extraction, and take 2,546 um2 (N) and 2,271 um2 (P) (primitives
-       datasheet, section 1). Not yet (build step 5): the floorplan table
-       in the block datasheet and the area row on the block layout. The P
-       group is over its share of 2,200 um2 with the array alone.
+     - In part: both arrays are signed off in ``signoff run
+       signoff/primitives.toml`` at commit 0b7af99 with mirror_ratio 0.15%
+       to 0.23% and mirror_sigma 0.71% after extraction, and take
+       2,546 um2 (N) and 1,781 um2 (P) (primitives datasheet, section 1).
+       The P array lost its bias stripe with the P bias line of DR27. Not
+       yet (build step 5): the floorplan table in the block datasheet and
+       the area row on the block layout.
    * - DR26
      - At ss with CPOUT at 1.3 V only 0.3 V remains for the UP mirror,
        cascode and switch, the cascode leaves saturation and UP falls about
@@ -557,5 +557,68 @@ schematic gave DR26, a thin margin at ss.
        servo bench's settling rows, the servo's phase margin of 45 degrees
        or more at every corner (tests/test_servo_loop.py, 59 to 80 degrees
        at commit 954acb2) and the bias currents against the drawn ratios
-       (tests/test_bias_currents.py). Not yet (build step 5): the same rows
+       (tests/test_bias_currents.py). With the servo's clamps of DR27 and
+       DR30 the nominal mismatch lies within 0.62% in both modes, largest
+       at ss and 1.3 V, and the worst of the locked samples is -2.39% (the
+       same run at commit 0b7af99). Not yet (build step 5): the same rows
        on the extracted block.
+
+8. Review of the P gate servo
+=============================
+
+A review of the P gate servo worked the block through power-up, both rails
+and the mode changes on the schematic of commit b230674. It gave DR27,
+DR30 and DR35, which are taken here, and DR28, DR29 and DR31 to DR34,
+which concern the speed-up legs, the settle deck and the run budget and
+stay on signoff/pending until the settle deck is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR27
+     - With the supplies and IREF ramped from zero, the loop filter
+       discharged and UP_L held, the servo's N input pair carries nothing
+       with CPOUT near 0 V, FEED holds RPL near 0 V and PG rides up with
+       VDD. UP and the bias outputs on PG carry nothing, and CPOUT sits at
+       6 mV to 7 mV at the end of the start-up bench's 15 us run at tt, ss
+       and ff.
+     - high
+     - A P input pair beside the N pair, so the servo has current at any
+       CPOUT, and CPOUT held above VLO on its side of the P pair. The N
+       cascode diode and the follower's bias come from a P bias line fed
+       from the N gate line without a cascode, not from PG (datasheet,
+       section 5).
+     - In place on the schematic: the startup bench with the rows
+       startup_up and startup_dn, 2.1 us to 2.6 us and 0 us at tt, ss and
+       ff, and its read-out on a stand-in (tests/test_startup_bench.py).
+       Not yet (build step 5): the same rows on the extracted block.
+   * - DR30
+     - With CPOUT held at VDD, RPL can't follow above about 1.5 V at ss,
+       and the servo drives PG toward ground. When CPOUT comes back at
+       0.8 V/us, UP takes 1.6 us to 1.9 us from CPOUT crossing 1.3 V to
+       come within 5% at tt, ss and ff.
+     - medium
+     - CPOUT held below VHI, about 0.13 V below VDD, on the N pair's side
+       by its cascode's gate.
+     - In place on the schematic: the recovery bench with the rows
+       recovery_top and recovery_low, at most 0.38 us and 0.09 us, and its
+       read-out on a stand-in (tests/test_recovery_bench.py). Not yet
+       (build step 5): the same rows on the extracted block.
+   * - DR35
+     - A lower clamp at 0.55 V, inside the range, holds RPL at 0.55 V while
+       DMP follows CPOUT to 0.5 V, and the 64 kohm resistor then raises UP
+       by 1.6% at 0.5 V.
+     - low
+     - The clamps lie outside the range, VLO near 0.1 V and VHI about
+       0.13 V below VDD, and the pump bench prints RPL less DMP at 0.5 V,
+       0.9 V and 1.3 V.
+     - In place on the schematic: the pump bench's replica points, and the
+       nominal mismatch within 0.62% in both modes at every corner in CI
+       (datasheet, section 5). Not yet (build step 5): the same on the
+       extracted block.

@@ -27,7 +27,9 @@ mirror arrays with their cascode bias, four switch pairs, three level
 shifters from the 0.9 V logic domain, the follower and the fast-lock
 resistor switch. The P reference's drain is held at CPOUT through a copy of
 the UP switch by a servo on the P gate line, so UP equals DN over the whole
-CPOUT range. Its signal flow is shown below.
+CPOUT range. Outside that range the servo holds the copy between two clamp
+levels, so the pump starts from power-up and comes back from either rail.
+Its signal flow is shown below.
 
 ::
 
@@ -35,6 +37,7 @@ CPOUT range. Its signal flow is shown below.
     IREF 10 uA --> N reference --> N mirror array --> DN legs (50 uA, 150 uA)
                                \-> FEED 50 uA <-- replica node RPL <-- P reference
     RPL and CPOUT --> servo --> P gate line --> P mirror array --> UP legs (50 uA, 150 uA)
+    IREF --> P bias line --> N cascode bias, follower bias, clamp levels
     each leg --> its switch pair --> CPOUT or DMP
     CPOUT --> follower --> DMP
     CPOUT --[fl_switch]-- RZ
@@ -276,10 +279,10 @@ fusedcells.blocks.fastlock_cp. It holds one instance of each part, and
 every bias is made by devices in the block from IREF alone.
 
 Each mirror array holds only its reference and the pump legs in its
-common-centroid placement. The bias outputs are separate units on the same
-gate and cascode lines, drawn as a stripe of their own beside the array's
-bottom row (primitives datasheet, section 1). The N unit carries 10 uA and
-the P unit 12.5 uA. The devices are given below.
+common-centroid placement. The N array also carries the bias output BP, a
+separate unit on its gate and cascode lines, drawn beside its bottom row
+(primitives datasheet, section 1). The N unit carries 10 uA and the P unit
+12.5 uA. The devices are given below.
 
 =============  ======  ==========  ==========================================
 Array          Device  Units       Use
@@ -292,12 +295,9 @@ N              BP      1 (bias)    10 uA through the P cascode gate diode
 P, 8/2.4 um    REF     4           reference, drain to RPL through the replica
 P              UP      4           UP normal leg
 P              UPSU    12          UP speed-up leg, own cascode gate
-P              BN      0.8 (bias)  10 uA into the N cascode gate diode
-P              IBF     1.6 (bias)  20 uA bias of the follower
 =============  ======  ==========  ==========================================
 
-The P bias units have fingers of 6.4 um against the array's 8 um, so BN is
-one unit of 0.8 and IBF two of 0.8.
+A unit is two fingers of the given W/L.
 
 The P reference is not diode-connected. Its drain runs through a copy of
 the UP switch pair, held on, to the replica node RPL, which FEED drains with
@@ -308,35 +308,51 @@ cascode leaves saturation at the top of the range. The same holds for UPSU,
 whose switch has three times the width for three times the current. FEED's
 drain is at RPL too, so it sees DN's conditions.
 
-The servo is a symmetrical OTA with an nfet_01v8_lvt input pair (4/1 um)
-on RPL and CPOUT, a tail of 3/5.3 um on the N gate line (IREF), pfet_01v8_lvt
-diode loads (4/1 um) and output devices of a fifth of their width, and an
-nfet_01v8 mirror of 1/2 um that turns the CPOUT side's current into the
-sink. PG therefore rises with RPL. The low-threshold loads keep the pair's
-drains high enough for an input at 1.3 V with VDD at 1.6 V. A poly resistor
+The servo is a symmetrical OTA with two input pairs on the same loads. An
+nfet_01v8_lvt pair (4/1 um) on a tail of 3/5.3 um on the N gate line works
+from mid-range up, and a pfet_01v8_lvt pair (2/2 um) on a 5 uA tail from
+the P bias line works from mid-range down, so the servo has current at
+every CPOUT. The N pair drains into pfet_01v8_lvt diode loads (4/1 um)
+through nfet_01v8_lvt cascodes, and the P pair's nfet_01v8_lvt diode loads
+are mirrored into the same loads. Output devices of a fifth of the loads'
+width source PG from the RPL side and, through an nfet_01v8 mirror of
+1/2 um, sink it from the CPOUT side, so PG rises with RPL. The P pair is
+sized in strong inversion to keep the loop gain, and so the phase margin,
+of the N pair alone where both pairs conduct. A poly resistor
 (sky130_fd_pr__res_xhigh_po_0p35, 8.75 um, 64 kohm at tt in an operating
 point of the kit's model alone, not kept) joins RPL to DMP, so RPL is a
 low-impedance node and the loop has one dominant pole, at PG with the P
-array's gates. The amplifier compares RPL with CPOUT rather
-than DMP, because DMP sits up to 9 mV below CPOUT while the follower
-carries 200 uA of dumped current in fast lock, and RPL would then leave the
-reference 9 mV more headroom than UP. In an exploratory run (not kept)
-with DMP as the reference input the fast-lock mismatch at ss was -0.65%,
-against -0.11% with CPOUT. The resistor then carries the follower's offset
-over 64 kohm into DMP, never into the loop filter, and the reference
-carries that current on top of FEED's, 16 nA or 0.03% of 50 uA per
-millivolt.
+array's gates. The amplifier compares RPL with CPOUT rather than DMP,
+because DMP sits up to 9 mV below CPOUT while the follower carries 200 uA
+of dumped current in fast lock, and RPL would then leave the reference
+9 mV more headroom than UP. In an exploratory run (not kept) with DMP as
+the reference input the fast-lock mismatch at ss was -0.65%, against
+-0.11% with CPOUT. The resistor then carries the follower's offset over
+64 kohm into DMP, never into the loop filter, and the reference carries
+that current on top of FEED's, 16 nA or 0.03% of 50 uA per millivolt.
 
-The cascode gate VCN is the drain of an nfet_01v8 diode of 1.5/5.3 um fed
-by BN, and VCP the drain of a pfet_01v8 diode of 4/2.4 um drained by BP.
-The two diodes each take their current from the other array, so the bias
-has a second state in which no current flows, and an operating-point
-solver finds it. A start-up circuit senses VCN. While VCN is below an nfet
-threshold, a pfet of 0.42/4 um pulls the node START high and an nfet of
-0.42/1 um from VDD feeds VCN. Once the bias runs, an nfet of 1/1 um on VCN
-holds START low and the feed is off, and the pull-up draws a few
-microamperes. The servo's tail sits on the N gate line rather than on a
-P output, so its bias does not wait for the P side that it controls.
+The servo holds RPL within two clamp levels, VLO near 0.1 V and VHI about
+0.13 V below VDD, so that outside the CPOUT range the P side keeps about
+the current it has at the range's ends. On the CPOUT side of the P pair a
+pfet_01v8_lvt with its gate on VLO sits in series with the input device, so
+that side starves once CPOUT falls toward VLO and the pair holds RPL a
+little above VLO. On the CPOUT side of the N pair the cascode's gate is on
+VHI, so that side starves once CPOUT rises toward VHI and the pair holds
+RPL a little below VHI. VLO is 5 uA from the P bias line into a poly
+resistor of 3.3 um, and VHI is 5 uA on the N gate line through a poly
+resistor of 3.55 um from VDD. Section 5's start-up part gives why the
+clamps sit where they do.
+
+The cascode gate VCN is the drain of an nfet_01v8 diode of 1.5/5.3 um, and
+VCP the drain of a pfet_01v8 diode of 4/2.4 um drained by BP. Every bias
+current comes from IREF without passing through the servo. An nfet_01v8 of
+two 3/5.3 um fingers on the N gate line, without a cascode, sinks 10 uA
+from the P bias line PB, a pfet_01v8 diode of two 8/2.4 um fingers, and
+outputs on PB feed the N cascode diode (10 uA), the follower's bias (20 uA)
+and VLO (5 uA). While VCN is low the N reference can't take IREF, its gate
+line rises and the PB feed conducts harder, so the bias has no state
+without current once IREF flows. The servo's tails sit on the N gate line
+and on PB, so neither waits for the P side that it controls.
 
 The speed-up cascode gates VCNSU and VCPSU are switched between VCN or VCP
 and the rail by transmission gates and pull devices driven by the slowed
@@ -471,36 +487,39 @@ and the servo's settling.
 .. include:: pump_tables.rst
 
 The currents and mismatch in more detail are given in the following table,
-read from the run logs of the same run.
+read from the run logs.
 
 ===============================  ==============  ===============  ===============
 Figure                           tt              ss               ff
 ===============================  ==============  ===============  ===============
-iup_ua, nominal                  49.96           49.95            49.97
+iup_ua, nominal                  49.94           49.93            49.95
 idn_ua, nominal                  50.00           50.00            50.00
-iup_ua, 20 samples               48.86 to 50.56  48.99 to 50.44   48.69 to 50.70
-idn_ua, 20 samples               49.58 to 50.69  49.64 to 50.59   49.49 to 50.84
+iup_ua, 20 samples               48.71 to 50.68  48.88 to 50.58   48.50 to 50.80
+idn_ua, 20 samples               49.58 to 50.69  49.64 to 50.59   49.50 to 50.84
 ratio_up, nominal                4.001           4.001            4.001
 ratio_dn, nominal                4.000           4.000            4.000
 ratio_up, 20 samples             3.977 to 4.029  3.980 to 4.026   3.974 to 4.033
 ratio_dn, 20 samples             3.980 to 4.012  3.983 to 4.011   3.975 to 4.015
-mismatch_pct, nominal (%)        -0.08 at 0.8 V  -0.27 at 1.3 V   -0.07 at 0.78 V
-mismatch_pct, 20 samples (%)     -2.15 to 1.12   -2.94 to 1.50    -2.46 to 1.36
-mismatch_fl_pct, nominal (%)     -0.06 at 0.8 V  -0.11 at 1.26 V  -0.06 at 0.76 V
-mismatch_fl_pct, 20 samples (%)  -1.62 to 1.12   -2.36 to 1.67    -1.86 to 1.33
-mode_diff_pct, 20 samples (%)    -0.58 to 0.94   -0.51 to 0.82    -0.67 to 1.11
+mismatch_pct, nominal (%)        -0.12 at 0.9 V  -0.62 at 1.3 V   -0.11 at 1.02 V
+mismatch_pct, 20 samples (%)     -1.98 to 1.66   -2.39 to 1.57    -2.36 to 1.91
+mismatch_fl_pct, nominal (%)     -0.10 at 0.9 V  -0.43 at 1.3 V   -0.09 at 1.02 V
+mismatch_fl_pct, 20 samples (%)  -1.42 to 1.64   -2.25 to 1.51    -1.73 to 1.95
+mode_diff_pct, 20 samples (%)    -0.58 to 0.94   -0.50 to 0.81    -0.66 to 1.10
 ===============================  ==============  ===============  ===============
 
-The nominal mismatch stays within 0.3% in both modes at every corner,
-0.7 points inside the 1.0% aimed for on the schematic. Sample 1 is the worst at
-every corner, at 1.3 V at ss and at 0.5 V to 0.52 V at tt and ff, and it
-lies 2.06 points inside the 5% limit at ss. Sample 7 has the largest
-magnitude of mode_diff_pct at every corner, and the next is sample 9 at tt
-and ss and sample 15 at ff. The settle bench runs on the two with the
-largest magnitude (architecture section 5.5).
+These figures come from ``signoff run signoff/fastlock_cp.toml`` at commit
+0b7af99. The nominal mismatch stays within 0.62% in both modes at every
+corner, inside the 1.0% aimed for on the schematic, and is largest at ss
+and 1.3 V, where the servo's upper clamp reaches into the range (start-up
+part of this section). The worst sample lies 2.61 points inside the 5%
+limit (sample 20 at ss, at 1.3 V). Sample 7 has the largest magnitude of
+mode_diff_pct at every corner, and the next is sample 9 at tt and ss and
+sample 15 at ff. The settle bench runs on the two with the largest
+magnitude (architecture section 5.5).
 
 A wider draw of 60 samples at ss, 40 of them beyond the locked 20, is a
-score and gates nothing. In ``signoff sim signoff/fastlock_cp.toml pump
+score and gates nothing. It was last taken before the servo's clamps. In
+``signoff sim signoff/fastlock_cp.toml pump
 --schematic --corner ss --samples 60`` at commit d1230ff the worst
 mismatch_pct was -2.94% (sample 1, at 1.3 V) and the worst
 mismatch_fl_pct -2.36% (sample 1, at 1.3 V), with means of -0.22% and
@@ -530,7 +549,9 @@ ff      normal     49.96, 49.97, 49.99         49.98, 50.00, 50.02         -0.07
 ff      fast lock  199.89, 199.90, 199.98      199.92, 200.02, 200.06      -0.06% at 0.76 V
 ======  =========  ==========================  ==========================  ================
 
-No path's current moves by 0.3% over the range at any corner. The UP
+These figures were taken before the servo's clamps, and the start-up part
+of this section gives the nominal mismatch with them. No path's current
+moved by 0.3% over the range at any corner. The UP
 cascode still leaves saturation at ss above about 1.25 V, but the servo
 moves PG so that the reference, whose drain sits at CPOUT through the same
 switch, loses the same current, and FEED, DN and the reference then agree.
@@ -579,27 +600,25 @@ tt to 0.1%.
 Bias currents
 -------------
 
-The bias outputs are checked against their currents calculated from the
-drawn ratios. IREF of 10 uA in
-one N reference unit gives 10 uA a unit, FEED's five units give 50 uA to
-four P reference units, 12.5 uA each, and a bias unit carries its finger
-width over the array's. So BP gives the P cascode diode 10 uA, BN (one
-unit of 0.8) the N cascode diode 10 uA and IBF (two of 0.8) the follower
-20 uA. The bias bench reads each as the drain current of what it feeds,
-with CPOUT at 0.9 V. The figures of ``signoff run
-signoff/fastlock_cp.toml`` at commit d1230ff are given below, and
-tests/test_bias_currents.py holds the tt figures to the calculated values
-within 10%.
+The bias currents are checked against their values calculated from the
+drawn ratios. IREF of 10 uA in one N reference unit gives 10 uA a unit,
+so BP gives the P cascode diode 10 uA. The PB feed, two 3/5.3 um fingers
+on the N gate line, gives the PB diode, two 8/2.4 um fingers, 10 uA, and
+its outputs of two and four such fingers give the N cascode diode 10 uA
+and the follower 20 uA. The bias bench reads each as a drain current, with
+CPOUT at 0.9 V. The figures of ``signoff run signoff/fastlock_cp.toml`` at
+commit 0b7af99 are given below, and tests/test_bias_currents.py holds the
+tt figures to the calculated values within 10%.
 
-====================  ========  =====  =====  =====
-Current               Expected  tt     ss     ff
-====================  ========  =====  =====  =====
-N cascode diode (BN)  10.0 uA   10.19  10.09  10.26
-P cascode diode (BP)  10.0 uA   9.94   8.94   9.99
-Follower bias (IBF)   20.0 uA   20.38  20.27  20.52
-====================  ========  =====  =====  =====
+=====================  ========  =====  =====  =====
+Current                Expected  tt     ss     ff
+=====================  ========  =====  =====  =====
+N cascode diode (PB)   10.0 uA   10.04  9.87   10.15
+P cascode diode (BP)   10.0 uA   9.94   8.94   9.99
+Follower bias (PB)     20.0 uA   20.17  19.95  20.35
+=====================  ========  =====  =====  =====
 
-At tt the three lie within 2% of the calculated values. BP is 11% low at ss,
+At tt the three lie within 1% of the calculated values. BP is 11% low at ss,
 where VCP sits at 0.24 V and leaves the BP unit's mirror and cascode
 short of saturation. VCP is set for the P mirror's drain voltage, 83 mV to
 95 mV above its saturation voltage over the three corners in an
@@ -607,39 +626,153 @@ exploratory operating point (not kept), and a wider VCP diode that let BP
 saturate would push the P mirror into its knee. The diode current
 only sets VCP, which the P cascodes follow.
 
+The bias bench also reads the VDD current less IREF with UP_L and DN_L low,
+so that every leg dumps, in each mode. In the same run it was 483 uA,
+473 uA and 488 uA in normal mode at tt, ss and ff, and 633 uA, 623 uA and
+639 uA in fast lock. The follower takes about 300 uA of it (section 6).
+
 Servo loop
 ----------
 
-The servo's loop is broken at its amplifier's input, which is driven with
-an AC source while a choke holds it at RPL for the operating point, and the
-loop gain is read as RPL's answer. The figures of ``python -m
-fusedcells.checks.servo_loop`` at commit 954acb2, with UP steered to CPOUT,
-are given in the following table. tests/test_servo_loop.py holds every
-corner at both levels to a phase margin of 45 degrees and checks the
-arithmetic on loops of known poles.
+The servo's loop is broken at both of its RPL inputs, which are driven
+with an AC source while a choke holds them at RPL for the operating point,
+and the loop gain is read as RPL's answer. The figures of ``python -m
+fusedcells.checks.servo_loop`` at commit 0b7af99, with UP steered to
+CPOUT, are given in the following table. tests/test_servo_loop.py holds
+every corner at the three levels to a phase margin of 45 degrees and
+checks the arithmetic on loops of known poles.
 
 ======  =====  =============  ================  ==================
 Corner  CPOUT  Gain at 1 kHz  Unity gain (MHz)  Phase margin (deg)
 ======  =====  =============  ================  ==================
-tt      0.9 V  1652           7.85              63.6
-tt      1.3 V  1670           7.76              58.8
-ss      0.9 V  1457           6.47              63.9
-ss      1.3 V  432            1.87              80.3
-ff      0.9 V  1693           9.18              63.9
-ff      1.3 V  1733           9.34              61.0
+tt      0.5 V  888            6.16              74.8
+tt      0.9 V  1333           10.41             54.1
+tt      1.3 V  1672           9.15              51.0
+ss      0.5 V  723            4.49              69.9
+ss      0.9 V  1285           8.27              55.0
+ss      1.3 V  452            2.19              78.5
+ff      0.5 V  878            7.06              77.4
+ff      0.9 V  1338           12.39             54.6
+ff      1.3 V  1630           11.74             51.8
 ======  =====  =============  ================  ==================
 
-The loop crosses unity at 2 MHz to 9 MHz with 58 to 80 degrees of margin.
-At ss with CPOUT at 1.3 V the P devices are near the edge of saturation,
-their transconductance falls and the loop slows, which is also where the
-servo does its work.
+The loop crosses unity at 2 MHz to 12 MHz with 51 to 78 degrees of margin.
+At 0.9 V both input pairs conduct and the loop is fastest. At ss with
+CPOUT at 1.3 V the P devices are near the edge of saturation, their
+transconductance falls and the loop slows, which is also where the servo
+does its work.
 
 The servo bench steps CPOUT by 20 mV, from 1.28 V to 1.3 V and back, with
 UP steered to CPOUT, and reads when the CPOUT current is back within 0.1%
 of its settled value. In ``signoff run signoff/fastlock_cp.toml`` at commit
-d1230ff that took 56 ns at tt, 115 ns at ss and 45 ns at ff. Its arithmetic
-is tested on a stand-in whose current settles with a set time constant
+0b7af99 that took 83 ns at tt, 75 ns at ss and 68 ns at ff. Its
+arithmetic is tested on a stand-in whose current settles with a set time constant
 (tests/test_servo_bench.py).
+
+Start-up and the rails
+----------------------
+
+The pump must start from power-up and come back from either rail. At
+power-up the loop filter is discharged, so CPOUT starts at 0 V, and a PLL
+out of lock drives CPOUT to either rail and holds it there. Both cases put
+CPOUT outside the range in which the servo can hold RPL at CPOUT.
+
+In the schematic of commit b230674 the servo had an N input pair alone.
+With CPOUT near 0 V that pair carried nothing, FEED held RPL near 0 V and
+PG rode up with VDD, so at power-up the P array, the N cascode diode fed
+from it and the follower's bias carried nothing. At the top rail RPL can't
+follow CPOUT above about 1.5 V at ss, and the servo drove PG toward
+ground, so UP came back at several times its value. The benches below,
+run on that schematic with the decks as committed, gave no figure at any
+corner: the UP copies of the start-up bench ended their 15 us run with
+CPOUT at 6.1 mV to 7.0 mV, and the return from VDD did not settle within
+the first half of its 1.5 us hold. With a hold of 6 us in place of 1.5 us
+the return from VDD read 1.93 us, 1.88 us and 1.76 us at tt, ss and ff,
+and the return from 0 V 0 us, 0.07 us and 0 us. The DN copy of the start-up
+bench crossed 1.3 V at every corner, since the N side then had a start-up
+circuit of its own.
+
+The servo now has a P input pair beside the N pair, so it has current at
+any CPOUT, and it holds RPL between its clamp levels, so outside the range
+the P side keeps about its current at the range's ends. The bias that does
+not belong to the servo comes from the P bias line (section 5), so no bias
+line rests on a loop that has a state without current. Three other forms
+were tried in exploratory schematic runs (not kept). A clamp device on VLO
+of 0.4 V in parallel with the N pair's CPOUT input started too slowly,
+because the N pair carries almost nothing with both inputs near 0.4 V: PG
+fell from 1.78 V to 1.42 V in 6 us at tt. The P pair with 10/1 um devices
+on a 10 uA tail started in 0.8 us to 1.1 us but left the servo loop 40 to
+44 degrees of phase margin at 0.9 V and 1.3 V, and on a 5 uA tail 44 to 46
+degrees. The 2/2 um pair on 5 uA keeps 51 degrees or more. VLO was first
+0.28 V at tt, where the soft onset of the P side's clamp moved RPL by 6 mV
+to 9 mV at CPOUT 0.5 V, and it was lowered until that share fell to about
+5 mV. VHI is a compromise at ss, where RPL stops following at about 1.45 V to
+1.5 V: a
+VHI lower by 80 mV moved RPL at CPOUT 1.3 V by 21 mV, and a higher one let
+PG wind further toward ground.
+
+The bench startup powers up three copies of the block in one transient.
+The supplies and IREF ramp from zero over 2 us, and each copy drives the
+loop filter of architecture 4.1 (R, C1, C2 and RFL from RZ). Two copies
+hold UP_L with the filter discharged, one with IREF ramped with the
+supplies and one with IREF ramped 5 us after them. The third holds DN_L,
+with the filter's capacitors returned to VDD, so the filter starts at VDD
+and follows the supply up. IREF is a source that gives out as its node
+nears VDD, as the PMOS mirror that feeds it would. t_up_us is the later of
+the two UP copies, each from its IREF reaching 10 uA until CPOUT rises
+through 0.5 V for good, and t_dn_us is the same for the DN copy and 1.3 V.
+A crossing before IREF is full counts as 0, which is the case for the DN
+copy at every corner, since the DN leg pulls CPOUT down while the supply
+ramps. A copy whose CPOUT ends on the wrong side of its level gives no
+figure.
+
+The bench recovery holds two copies, one in normal mode and one in fast
+lock, each with UP steered to its own CPOUT source. CPOUT starts at 1.1 V,
+ramps at 0.8 V/us to VDD, holds for 5 us, returns to 1.1 V and holds for
+1.5 us, then ramps to 0 V, holds for 5 us, returns to 0.7 V and holds again.
+A return's figure runs from CPOUT crossing 1.3 V, or 0.5 V, until the
+current stays within 5% of its value at the end of the following hold, the
+worse of both copies. It must settle within the first half of the hold and
+stay within 2.5% over the second half, or the run gives no figure.
+
+Both benches read their figures from the run's points by vector arithmetic,
+and their read-out is tested on stand-ins (tests/test_startup_bench.py and
+tests/test_recovery_bench.py): a stand-in that never starts or never
+settles gives no figure, a crossing just past each limit reads past it,
+the worse of two copies is taken in both orders, and a run cut short gives
+no figure. The figures of ``signoff run signoff/fastlock_cp.toml`` at
+commit 0b7af99 are given below, with the rows' limits of 5 us and 0.5 us.
+
+=====================================  ======  ======  ======
+Figure (us)                            tt      ss      ff
+=====================================  ======  ======  ======
+t_up_with_us, IREF with the supplies   2.61    2.09    2.35
+t_up_late_us, IREF 5 us later          2.32    1.97    2.07
+t_dn_us                                0       0       0
+t_top_normal_us                        0       0.23    0
+t_top_fast_us                          0.03    0.39    0
+t_low_normal_us                        0.01    0.03    0
+t_low_fast_us                          0.07    0.10    0.04
+=====================================  ======  ======  ======
+
+The return from VDD is slowest at ss in fast lock, where RPL stops
+following near VHI and PG winds about 60 mV below its value in the range
+before the clamp holds it. The two benches together cost COST per corner
+on the schematic.
+
+The clamps reach into the range only a little. The pump bench prints RPL
+less DMP, the voltage across the servo's resistor, with UP steered to
+CPOUT in normal mode. In the same run it read 1.03 mV, -3.73 mV and
+-3.66 mV at 0.5 V, 0.9 V and 1.3 V at tt, 0.99 mV, -5.33 mV and -7.42 mV
+at ss, and 0.75 mV, -2.90 mV and -2.85 mV at ff, so the resistor carries
+at most 16 nA at 0.5 V and 100 nA at 1.3 V at ss, 0.2% of the reference
+current. The mid-range value is the servo's own offset. The P side's clamp
+moves RPL by about 5 mV at 0.5 V against it, and the N side's clamp by
+about 2 mV at 1.3 V at ss, where the reference then keeps 7 mV more
+headroom than UP. The nominal mismatch is therefore largest at ss and
+1.3 V, -0.62% in normal mode and -0.43% in fast lock, against -0.27% and
+-0.11% at commit d1230ff, and lies within 0.12% at tt and ff.
+
 
 6. Measured figures
 ===================

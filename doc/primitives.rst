@@ -67,13 +67,15 @@ The two pump arrays are given in the following table.
      - 8 / 2.4
      - 0.5
      - REF 4, UP 4, UPSU 12
-     - BN 1 and IBF 2, fingers of 6.4 um
+     - none
      - 2
-     - REF RD CAS CASSU UP UPSU BN IBF B
+     - REF RD CAS CASSU UP UPSU B
 
 The N reference takes 10 uA and the P reference 50 uA, so a unit carries
-10 uA in the N array and 12.5 uA in the P array, and BN and IBF give 10 uA
-and 20 uA. The speed-up devices DNSU and UPSU have their own cascode gate
+10 uA in the N array and 12.5 uA in the P array. The P array carries no
+bias units, because the pump's P gate line is moved by a servo and the
+pump takes its P bias from a line of its own (block datasheet, section 5).
+The speed-up devices DNSU and UPSU have their own cascode gate
 net CASSU, which the pump switches to the rail to turn the speed-up leg
 off. The body net B is also the source of every unit, and the array's tap
 stripes tie it. The P array's reference drain is the port RD. The ports of
@@ -99,11 +101,10 @@ at 3/5.3 um and 0.52% at 4/6 um.
    trunks on the left and the BP unit at the right of the bottom row.
    Rendered by doc/render.py from the built GDS.
 
-.. figure:: img/mirror_p_4x4x12b_w8l2p4c0p5_r2_s1x2w6p4_rd.png
+.. figure:: img/mirror_p_4x4x12b_w8l2p4c0p5_r2_rd.png
 
-   ``mirror_p_4x4x12b_w8l2p4c0p5_r2_s1x2w6p4_rd``, the P array, with the BN
-   and IBF units at the right of the bottom row. Rendered by doc/render.py
-   from the built GDS.
+   ``mirror_p_4x4x12b_w8l2p4c0p5_r2_rd``, the P array. Rendered by
+   doc/render.py from the built GDS.
 
 1.1 Measured figures
 --------------------
@@ -111,9 +112,8 @@ at 3/5.3 um and 0.52% at 4/6 um.
 .. include:: primitives_tables.rst
 
 The systematic ratio error after extraction is 0.15% to 0.23%, all in the
-same sense, and comes from the wiring. The bias outputs read 1.1% to 1.6%
-(BP) and 2.4% to 4.1% (BN and IBF) above their drawn ratios after
-extraction, the P ones mostly from their narrower fingers. The reference
+same sense, and comes from the wiring. The N array's bias output BP reads
+1.1% to 1.6% above its drawn ratio after extraction. The reference
 drain is compared with the output drains by the mirror_drain bench with
 every output at 0.9 V. In ``signoff sim signoff/primitives.toml
 mirror_drain --schematic`` at commit d1230ff the N reference mirror drain
@@ -129,16 +129,16 @@ the P outputs.
 1.2 Area
 --------
 
-The arrays take 2,546 um2 (N) and 2,271 um2 (P) from LVS in ``signoff run
-signoff/primitives.toml`` at commit d1230ff. The bias stripe adds about
-250 um2 to the N array and about 500 um2 to the P array, because the stripe
-sits beside the bottom row only and leaves the space beside the upper row
-empty. The plan's shares are 3,300 um2 for the N group (the N array, the DN
-and DN_SU switch pairs and the deep-n-well ring) and 2,200 um2 for the P
-group (architecture section 1.7), and section 4 gives the arrays in their
-rings. The P group is over its share, and the floorplan must take the
-difference from another part or draw the P bias stripe beside both rows.
-The area row on the block layout is the binding check.
+The arrays take 2,546 um2 (N) and 1,781 um2 (P) from LVS in ``signoff run
+signoff/primitives.toml`` at commit 0b7af99. The N array's bias stripe
+adds about 250 um2, because the stripe sits beside the bottom row only and
+leaves the space beside the upper rows empty. The plan's shares are
+3,300 um2 for the N group (the N array, the DN and DN_SU switch pairs and
+the deep-n-well ring) and 2,200 um2 for the P group (architecture section
+1.7), and section 4 gives the arrays in their rings. The P array lost its
+bias stripe of about 490 um2 with the pump's P bias line and now leaves
+room in its share for the UP switch pairs. The area row on the block
+layout is the binding check.
 
 2. Device rows
 ==============
