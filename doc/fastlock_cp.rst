@@ -683,8 +683,8 @@ PG rode up with VDD, so at power-up the P array, the N cascode diode fed
 from it and the follower's bias carried nothing. At the top rail RPL can't
 follow CPOUT above about 1.5 V at ss, and the servo drove PG toward
 ground, so UP came back at several times its value. The benches below,
-run on that schematic with the decks as committed, gave no figure at any
-corner: the UP copies of the start-up bench ended their 15 us run with
+run on that schematic with the decks of commit 0b7af99, gave no figure at
+any corner: the UP copies of the start-up bench ended their 15 us run with
 CPOUT at 6.1 mV to 7.0 mV, and the return from VDD did not settle within
 the first half of its 1.5 us hold. With a hold of 6 us in place of 1.5 us
 the return from VDD read 1.93 us, 1.88 us and 1.76 us at tt, ss and ff,
@@ -696,8 +696,8 @@ The servo now has a P input pair beside the N pair, so it has current at
 any CPOUT, and it holds RPL between its clamp levels, so outside the range
 the P side keeps about its current at the range's ends. The bias that does
 not belong to the servo comes from the P bias line (section 5), so no bias
-line rests on a loop that has a state without current. Three other forms
-were tried in exploratory schematic runs (not kept). A clamp device on VLO
+line rests on a loop that has a state without current. Other forms were
+tried in exploratory schematic runs (not kept). A clamp device on VLO
 of 0.4 V in parallel with the N pair's CPOUT input started too slowly,
 because the N pair carries almost nothing with both inputs near 0.4 V: PG
 fell from 1.78 V to 1.42 V in 6 us at tt. The P pair with 10/1 um devices
@@ -706,10 +706,9 @@ on a 10 uA tail started in 0.8 us to 1.1 us but left the servo loop 40 to
 degrees. The 2/2 um pair on 5 uA keeps 51 degrees or more. VLO was first
 0.28 V at tt, where the soft onset of the P side's clamp moved RPL by 6 mV
 to 9 mV at CPOUT 0.5 V, and it was lowered until that share fell to about
-5 mV. VHI is a compromise at ss, where RPL stops following at about 1.45 V to
-1.5 V: a
-VHI lower by 80 mV moved RPL at CPOUT 1.3 V by 21 mV, and a higher one let
-PG wind further toward ground.
+5 mV. VHI is a compromise at ss, where RPL stops following at about
+1.45 V to 1.5 V: a VHI lower by 80 mV moved RPL at CPOUT 1.3 V by 21 mV,
+and a higher one let PG wind further toward ground.
 
 The bench startup powers up three copies of the block in one transient.
 The supplies and IREF ramp from zero over 2 us, and each copy drives the
@@ -756,9 +755,11 @@ t_low_fast_us                          0.07    0.10    0.04
 =====================================  ======  ======  ======
 
 The return from VDD is slowest at ss in fast lock, where RPL stops
-following near VHI and PG winds about 60 mV below its value in the range
-before the clamp holds it. The two benches together cost COST per corner
-on the schematic.
+following near VHI, and PG winds about 60 mV below its value in the range
+before the clamp holds it (an exploratory operating point, not kept). The two benches together cost 64 s to 75 s of
+CPU per corner on the schematic, 36 s to 43 s for startup and 28 s to 31 s
+for recovery, each run alone on one core with the committed netlist and
+decks of commit 31f510d.
 
 The clamps reach into the range only a little. The pump bench prints RPL
 less DMP, the voltage across the servo's resistor, with UP steered to
@@ -767,8 +768,8 @@ CPOUT in normal mode. In the same run it read 1.03 mV, -3.73 mV and
 at ss, and 0.75 mV, -2.90 mV and -2.85 mV at ff, so the resistor carries
 at most 16 nA at 0.5 V and 100 nA at 1.3 V at ss, 0.2% of the reference
 current. The mid-range value is the servo's own offset. The P side's clamp
-moves RPL by about 5 mV at 0.5 V against it, and the N side's clamp by
-about 2 mV at 1.3 V at ss, where the reference then keeps 7 mV more
+moves RPL by 4 mV to 6 mV at 0.5 V against it, and the N side's clamp by
+2 mV at 1.3 V at ss, where the reference then keeps 7 mV more
 headroom than UP. The nominal mismatch is therefore largest at ss and
 1.3 V, -0.62% in normal mode and -0.43% in fast lock, against -0.27% and
 -0.11% at commit d1230ff, and lies within 0.12% at tt and ff.

@@ -74,3 +74,11 @@ def with_stub(text: str, stub: Path, params: dict, kit: bool = False) -> str:
     line = " ".join(f"{name}={value}" for name, value in params.items())
     models = f".lib {kit_library()} tt\n" if kit else ""
     return text.replace(".control", f".param {line}\n.include {stub}\n{models}.control", 1)
+
+
+def copies_as(text: str, copies: dict, cell: str, block: str = "fastlock_cp") -> str:
+    """A deck whose copies of block, named by instance, are cell with their own parameters."""
+    for copy, given in copies.items():
+        words = " ".join(f"{name}={value}" for name, value in given.items())
+        text = replaced(text, rf"^({copy} .*?){block}$", rf"\g<1>{cell} {words}".rstrip(), copy)
+    return text

@@ -28,10 +28,7 @@ def settling(tau):
 
 
 def deck(cell="stub_cp", **copies) -> str:
-    text = DECK.read_text()
-    for copy in ("xn", "xf"):
-        given = " ".join(f"{name}={value}" for name, value in copies.get(copy, {}).items())
-        text = bench_output.replaced(text, rf"^({copy} .*?)fastlock_cp$", rf"\g<1>{cell} {given}".rstrip(), copy)
+    text = bench_output.copies_as(DECK.read_text(), {copy: copies.get(copy, {}) for copy in ("xn", "xf")}, cell)
     return bench_output.with_stub(text, STUB, {"vdd": 1.8, "vddl": 0.9})
 
 

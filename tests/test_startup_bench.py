@@ -18,10 +18,7 @@ TOLERANCE = 0.03
 
 
 def deck(cell="stub_cp", **copies) -> str:
-    text = DECK.read_text()
-    for copy in ("xa", "xb", "xc"):
-        given = " ".join(f"{name}={value}" for name, value in copies.get(copy, {}).items())
-        text = bench_output.replaced(text, rf"^({copy} .*?)fastlock_cp$", rf"\g<1>{cell} {given}".rstrip(), copy)
+    text = bench_output.copies_as(DECK.read_text(), {copy: copies.get(copy, {}) for copy in ("xa", "xb", "xc")}, cell)
     return bench_output.with_stub(text, STUB, {"vdd": 1.8, "vddl": 0.9})
 
 

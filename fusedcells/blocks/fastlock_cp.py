@@ -78,32 +78,29 @@ def _mos(circuit: Circuit, name: str, kind: str, d: str, g: str, s: str, b: str,
         circuit.mos(f"{name}{suffix}", kind, d, g, s, w, l, junction, junction, b=b)
 
 
+def _sized(circuit: Circuit, name: str, kind: str, nets: str, dims: tuple) -> None:
+    """A device on nets "D G S B", sized by (w, l) or (w, l, fingers)."""
+    _mos(circuit, name, kind, *nets.split(), *dims)
+
+
 def bias(size: Sizing) -> Circuit:
     """Cascode gate diodes, the P bias line and its outputs, the clamp levels and
     the speed-up cascode gate switches."""
     circuit = Circuit(f"{NAME}_bias", ["VCN", "VCP", "VCNSU", "VCPSU", "FLS", "FLBS", "NG", "PB", "IBF",
                                        "VLO", "VHI", "VDD", "VSS"])
-    w, l, n = size.diode_n
-    _mos(circuit, "diode_n", "nfet_01v8", "VCN", "VCN", "VSS", "VSS", w, l, n)
-    w, l, n = size.diode_p
-    _mos(circuit, "diode_p", "pfet_01v8", "VCP", "VCP", "VDD", "VDD", w, l, n)
+    _sized(circuit, "diode_n", "nfet_01v8", "VCN VCN VSS VSS", size.diode_n)
+    _sized(circuit, "diode_p", "pfet_01v8", "VCP VCP VDD VDD", size.diode_p)
 
     # PB from the N gate line without a cascode, so it needs no VCN
-    w, l, n = size.pb_feed
-    _mos(circuit, "pb_feed", "nfet_01v8", "PB", "NG", "VSS", "VSS", w, l, n)
-    w, l, n = size.pb_diode
-    _mos(circuit, "pb_diode", "pfet_01v8", "PB", "PB", "VDD", "VDD", w, l, n)
-    w, l, n = size.pb_vcn
-    _mos(circuit, "pb_vcn", "pfet_01v8", "VCN", "PB", "VDD", "VDD", w, l, n)
-    w, l, n = size.pb_ibf
-    _mos(circuit, "pb_ibf", "pfet_01v8", "IBF", "PB", "VDD", "VDD", w, l, n)
+    _sized(circuit, "pb_feed", "nfet_01v8", "PB NG VSS VSS", size.pb_feed)
+    _sized(circuit, "pb_diode", "pfet_01v8", "PB PB VDD VDD", size.pb_diode)
+    _sized(circuit, "pb_vcn", "pfet_01v8", "VCN PB VDD VDD", size.pb_vcn)
+    _sized(circuit, "pb_ibf", "pfet_01v8", "IBF PB VDD VDD", size.pb_ibf)
 
     # clamp levels of the servo
-    w, l, n = size.pb_vlo
-    _mos(circuit, "pb_vlo", "pfet_01v8", "VLO", "PB", "VDD", "VDD", w, l, n)
+    _sized(circuit, "pb_vlo", "pfet_01v8", "VLO PB VDD VDD", size.pb_vlo)
     circuit.resistor("vlo", "VLO", "VSS", "VSS", size.vlo_r)
-    w, l = size.vhi_sink
-    _mos(circuit, "vhi_sink", "nfet_01v8", "VHI", "NG", "VSS", "VSS", w, l)
+    _sized(circuit, "vhi_sink", "nfet_01v8", "VHI NG VSS VSS", size.vhi_sink)
     circuit.resistor("vhi", "VDD", "VHI", "VSS", size.vhi_r)
 
     wn, wp = size.cassw
@@ -130,38 +127,29 @@ def servo(size: Sizing) -> Circuit:
     circuit.resistor("s", "RPL", "DMP", "VSS", size.servo_r)
 
     # N pair; the cascode on the CPOUT side starves it once CPOUT nears VHI
-    w, l = size.servo_pair
-    _mos(circuit, "in_p", "nfet_01v8_lvt", "MA", "RPL", "T", "VSS", w, l)
-    _mos(circuit, "in_n", "nfet_01v8_lvt", "MB", "CPOUT", "T", "VSS", w, l)
-    w, l = size.servo_tail
-    _mos(circuit, "tail", "nfet_01v8", "T", "NG", "VSS", "VSS", w, l)
-    w, l = size.servo_cas
-    _mos(circuit, "cas_a", "nfet_01v8_lvt", "A", "VDD", "MA", "VSS", w, l)
-    _mos(circuit, "cas_b", "nfet_01v8_lvt", "B", "VHI", "MB", "VSS", w, l)
-    w, l = size.servo_load
-    _mos(circuit, "load_a", "pfet_01v8_lvt", "A", "A", "VDD", "VDD", w, l)
-    _mos(circuit, "load_b", "pfet_01v8_lvt", "B", "B", "VDD", "VDD", w, l)
-    ws, _ = size.servo_source
-    _mos(circuit, "source", "pfet_01v8_lvt", "PG", "A", "VDD", "VDD", ws, l)
-    _mos(circuit, "turn", "pfet_01v8_lvt", "C", "B", "VDD", "VDD", ws, l)
-    w, l = size.servo_sink
-    _mos(circuit, "sink_c", "nfet_01v8", "C", "C", "VSS", "VSS", w, l)
-    _mos(circuit, "sink", "nfet_01v8", "PG", "C", "VSS", "VSS", w, l)
+    _sized(circuit, "in_p", "nfet_01v8_lvt", "MA RPL T VSS", size.servo_pair)
+    _sized(circuit, "in_n", "nfet_01v8_lvt", "MB CPOUT T VSS", size.servo_pair)
+    _sized(circuit, "tail", "nfet_01v8", "T NG VSS VSS", size.servo_tail)
+    _sized(circuit, "cas_a", "nfet_01v8_lvt", "A VDD MA VSS", size.servo_cas)
+    _sized(circuit, "cas_b", "nfet_01v8_lvt", "B VHI MB VSS", size.servo_cas)
+    _sized(circuit, "load_a", "pfet_01v8_lvt", "A A VDD VDD", size.servo_load)
+    _sized(circuit, "load_b", "pfet_01v8_lvt", "B B VDD VDD", size.servo_load)
+    _sized(circuit, "source", "pfet_01v8_lvt", "PG A VDD VDD", size.servo_source)
+    _sized(circuit, "turn", "pfet_01v8_lvt", "C B VDD VDD", size.servo_source)
+    _sized(circuit, "sink_c", "nfet_01v8", "C C VSS VSS", size.servo_sink)
+    _sized(circuit, "sink", "nfet_01v8", "PG C VSS VSS", size.servo_sink)
 
     # P pair; the device on VLO in series on the CPOUT side starves it once
     # CPOUT nears VLO.  Its loads are mirrored into the N side's loads, the
     # RPL side's into B and the CPOUT side's into A.
-    w, l = size.servo_ppair
-    _mos(circuit, "pin_p", "pfet_01v8_lvt", "DA", "RPL", "TP", "VDD", w, l)
-    _mos(circuit, "pin_n", "pfet_01v8_lvt", "XB", "CPOUT", "TP", "VDD", w, l)
-    _mos(circuit, "pin_lo", "pfet_01v8_lvt", "DB", "VLO", "XB", "VDD", w, l)
-    w, l, n = size.servo_ptail
-    _mos(circuit, "ptail", "pfet_01v8", "TP", "PB", "VDD", "VDD", w, l, n)
-    w, l = size.servo_pload
-    _mos(circuit, "pload_a", "nfet_01v8_lvt", "DA", "DA", "VSS", "VSS", w, l)
-    _mos(circuit, "pload_b", "nfet_01v8_lvt", "DB", "DB", "VSS", "VSS", w, l)
-    _mos(circuit, "pcross_a", "nfet_01v8_lvt", "B", "DA", "VSS", "VSS", w, l)
-    _mos(circuit, "pcross_b", "nfet_01v8_lvt", "A", "DB", "VSS", "VSS", w, l)
+    _sized(circuit, "pin_p", "pfet_01v8_lvt", "DA RPL TP VDD", size.servo_ppair)
+    _sized(circuit, "pin_n", "pfet_01v8_lvt", "XB CPOUT TP VDD", size.servo_ppair)
+    _sized(circuit, "pin_lo", "pfet_01v8_lvt", "DB VLO XB VDD", size.servo_ppair)
+    _sized(circuit, "ptail", "pfet_01v8", "TP PB VDD VDD", size.servo_ptail)
+    _sized(circuit, "pload_a", "nfet_01v8_lvt", "DA DA VSS VSS", size.servo_pload)
+    _sized(circuit, "pload_b", "nfet_01v8_lvt", "DB DB VSS VSS", size.servo_pload)
+    _sized(circuit, "pcross_a", "nfet_01v8_lvt", "B DA VSS VSS", size.servo_pload)
+    _sized(circuit, "pcross_b", "nfet_01v8_lvt", "A DB VSS VSS", size.servo_pload)
     return circuit
 
 
