@@ -212,6 +212,8 @@ def main() -> int:
                                                ("follower_", "flswitch_")),
         "pump_tables.rst": block_tables(sha, "pump_tables.rst", [], ("pump_", "ratio_", "mismatch", "bias_", "servo_"),
                                         "the block's schematic"),
+        "startup_tables.rst": block_tables(sha, "startup_tables.rst", [], ("startup_", "recovery_"),
+                                           "the block's schematic"),
     }
     for name, lines in outputs.items():
         (DOC / name).write_text("\n".join(lines))
