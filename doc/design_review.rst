@@ -529,7 +529,7 @@ schematic gave DR26, a thin margin at ss.
        The floorplan is drawn first as outline boxes (the plan, section
        1.7).
      - In part: both arrays are signed off in ``signoff run
-       signoff/primitives.toml`` at commit 0b7af99 with mirror_ratio 0.15%
+       signoff/primitives.toml`` at commit ee3b629 with mirror_ratio 0.15%
        to 0.23% and mirror_sigma 0.71% after extraction, and take
        2,546 um2 (N) and 1,781 um2 (P) (primitives datasheet, section 1).
        The P array lost its bias stripe with the P bias line of DR27. Not
@@ -560,7 +560,7 @@ schematic gave DR26, a thin margin at ss.
        (tests/test_bias_currents.py). With the servo's clamps of DR27 and
        DR30 the nominal mismatch lies within 0.62% in both modes, largest
        at ss and 1.3 V, and the worst of the locked samples is -2.39% (the
-       same run at commit 0b7af99). Not yet (build step 5): the same rows
+       same run at commit ee3b629). Not yet (build step 5): the same rows
        on the extracted block.
 
 8. Review of the P gate servo
@@ -607,7 +607,7 @@ stay on signoff/pending until the settle deck is built.
      - CPOUT held below VHI, about 0.13 V below VDD, on the N pair's side
        by its cascode's gate.
      - In place on the schematic: the recovery bench with the rows
-       recovery_top and recovery_low, at most 0.38 us and 0.09 us, and its
+       recovery_top and recovery_low, at most 0.39 us and 0.10 us, and its
        read-out on a stand-in (tests/test_recovery_bench.py). Not yet
        (build step 5): the same rows on the extracted block.
    * - DR35

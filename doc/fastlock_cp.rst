@@ -508,7 +508,7 @@ mode_diff_pct, 20 samples (%)    -0.58 to 0.94   -0.50 to 0.81    -0.66 to 1.10
 ===============================  ==============  ===============  ===============
 
 These figures come from ``signoff run signoff/fastlock_cp.toml`` at commit
-0b7af99. The nominal mismatch stays within 0.62% in both modes at every
+ee3b629. The nominal mismatch stays within 0.62% in both modes at every
 corner, inside the 1.0% aimed for on the schematic, and is largest at ss
 and 1.3 V, where the servo's upper clamp reaches into the range (start-up
 part of this section). The worst sample lies 2.61 points inside the 5%
@@ -607,7 +607,7 @@ on the N gate line, gives the PB diode, two 8/2.4 um fingers, 10 uA, and
 its outputs of two and four such fingers give the N cascode diode 10 uA
 and the follower 20 uA. The bias bench reads each as a drain current, with
 CPOUT at 0.9 V. The figures of ``signoff run signoff/fastlock_cp.toml`` at
-commit 0b7af99 are given below, and tests/test_bias_currents.py holds the
+commit ee3b629 are given below, and tests/test_bias_currents.py holds the
 tt figures to the calculated values within 10%.
 
 =====================  ========  =====  =====  =====
@@ -665,7 +665,7 @@ does its work.
 The servo bench steps CPOUT by 20 mV, from 1.28 V to 1.3 V and back, with
 UP steered to CPOUT, and reads when the CPOUT current is back within 0.1%
 of its settled value. In ``signoff run signoff/fastlock_cp.toml`` at commit
-0b7af99 that took 83 ns at tt, 75 ns at ss and 68 ns at ff. Its
+ee3b629 that took 83 ns at tt, 75 ns at ss and 68 ns at ff. Its
 arithmetic is tested on a stand-in whose current settles with a set time constant
 (tests/test_servo_bench.py).
 
@@ -739,8 +739,12 @@ and their read-out is tested on stand-ins (tests/test_startup_bench.py and
 tests/test_recovery_bench.py): a stand-in that never starts or never
 settles gives no figure, a crossing just past each limit reads past it,
 the worse of two copies is taken in both orders, and a run cut short gives
-no figure. The figures of ``signoff run signoff/fastlock_cp.toml`` at
-commit 0b7af99 are given below, with the rows' limits of 5 us and 0.5 us.
+no figure. The rows, with their limits of 5 us and 0.5 us, are given below.
+
+.. include:: startup_tables.rst
+
+The figures of each copy are given in the following table, read from the
+run logs of the same run.
 
 =====================================  ======  ======  ======
 Figure (us)                            tt      ss      ff

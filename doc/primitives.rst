@@ -130,7 +130,7 @@ the P outputs.
 --------
 
 The arrays take 2,546 um2 (N) and 1,781 um2 (P) from LVS in ``signoff run
-signoff/primitives.toml`` at commit 0b7af99. The N array's bias stripe
+signoff/primitives.toml`` at commit ee3b629. The N array's bias stripe
 adds about 250 um2, because the stripe sits beside the bottom row only and
 leaves the space beside the upper rows empty. The plan's shares are
 3,300 um2 for the N group (the N array, the DN and DN_SU switch pairs and
