@@ -66,18 +66,24 @@ xf vdd vddl 0 iref_f vddl lo vddl cp_f rz_f fastlock_cp
 .options klu
 
 .control
-* A figure is printed only from a run that reached its end, and a step that
-* fails to evaluate leaves its settling time at -1, which voids the run.
+* A figure is printed only from a run that reached its end with every
+* parameter of the read-out there.  A step that fails to evaluate keeps its
+* starting value, which voids the return.
 let valid    = 0
 let points   = 0
 let finished = 0
+let have     = 0
+let have = (t5 gt 0) * (t9 gt t5) * (top_at gt 0) * (low_at gt top_at) * (band gt 0) * (tsettle gt 0)
+if have eq 0
+  echo "recovery: a parameter of the read-out is missing"
+end
 save vcp_n#branch vcp_f#branch
 tran 10n $&t9 0 20n
 let points = length(time)
 if points gt 2
   let finished = time[points - 1]
 end
-if finished ge t9 * (1 - 1e-9)
+if (have ne 0) and (finished ge t9 * (1 - 1e-9))
   let valid = 1
 else
   echo "recovery: the run stopped at $&finished s of $&t9 s"
@@ -90,13 +96,13 @@ if valid
   let index = vector(points)
   let slot  = 0
   foreach copy n f
+    let current = vector(points) * 0
     let current = -vcp_{$copy}#branch
     let turn = 0
     while turn lt 2
-      if turn eq 0
-        let cross = top_at
-        let stop  = t5
-      else
+      let cross = top_at
+      let stop  = t5
+      if turn eq 1
         let cross = low_at
         let stop  = t9
       end

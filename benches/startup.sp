@@ -67,11 +67,17 @@ xc vdd vddl 0 iref_c lo vddl lo cp_c rz_c fastlock_cp
 .options klu
 
 .control
-* A figure is printed only from a run that reached its end, and a step that
-* fails to evaluate leaves its crossing at -1, which voids the run.
+* A figure is printed only from a run that reached its end with every
+* parameter of the read-out there.  A step that fails to evaluate keeps its
+* starting value, which voids the copy.
 let valid    = 0
 let points   = 0
 let finished = 0
+let have     = 0
+let have = (tramp gt 0) * (tlate gt 0) * (tpast gt 0) * (vup gt 0) * (vdn gt 0)
+if have eq 0
+  echo "startup: a parameter of the read-out is missing"
+end
 let t_full = tramp
 let t_late = 2 * tramp + tlate
 let stop   = t_late + tpast
@@ -81,7 +87,7 @@ let points = length(time)
 if points gt 2
   let finished = time[points - 1]
 end
-if finished ge stop * (1 - 1e-9)
+if (have ne 0) and (finished ge stop * (1 - 1e-9))
   let valid = 1
 else
   echo "startup: the run stopped at $&finished s of $&stop s"
@@ -99,23 +105,34 @@ if valid
   let index = vector(points)
   let copy = 0
   foreach node cp_a cp_b cp_c
-    if copy lt 2
-      let level = vup
-      let near  = v($node) lt level
-    else
+    let level = vup
+    if copy eq 2
       let level = vdn
-      let near  = v($node) gt level
     end
-    let when = 0
-    if near[points - 1]
-      echo "startup: $node ends on the near side of $&level V"
+    let near = vector(points) * 0 - 1
+    if copy lt 2
+      let near = v($node) lt level
     else
-      if vecmax(near) gt 0
+      let near = v($node) gt level
+    end
+    let state = near[points - 1]
+    let when  = -1
+    if state eq 1
+      echo "startup: $node ends on the near side of $&level V"
+    end
+    if state eq 0
+      let count = vecmax(near)
+      if count eq 0
+        let when = 0
+      end
+      if count eq 1
         let last   = vecmax(index * near)
         let before = v($node)[last]
         let after  = v($node)[last + 1]
         let when   = time[last] + (level - before) / (after - before) * (time[last + 1] - time[last])
       end
+    end
+    if when ge 0
       let late = when - start[copy]
       let cross[copy] = 1e6 * late * (late gt 0) + 0
     end

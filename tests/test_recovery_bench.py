@@ -93,3 +93,11 @@ def test_a_run_cut_short_gives_no_figure(tmp_path):
 def test_missing_block_fails(tmp_path):
     with pytest.raises(RuntimeError, match="bench failed"):
         run_bench(tmp_path, cell="nokit_block")
+
+
+@pytest.mark.parametrize("line", [r"^\.csparam band    = \{band\}$", r"^\.csparam top_at  = .*$"], ids=["band", "top_at"])
+def test_a_deck_missing_a_parameter_gives_no_figure(tmp_path, line):
+    text = bench_output.replaced(deck(), line, "", "csparam")
+    with pytest.raises(RuntimeError, match="bench failed"):
+        done = bench_output.run_deck(tmp_path, "recovery.sp", text)
+        bench_output.figures_of(done.stdout, FIGURES)
