@@ -1,15 +1,6 @@
 * recovery.sp : UP current after CPOUT is held at either rail
 *-----------------------------------------------------------------------------
-* Two copies of the block, xn in normal mode and xf in fast lock, each with
-* UP steered to its CPOUT source.  Both sources start at vmid, ramp at
-* slew to VDD, hold there for thold, come back to vtop and hold for tsettle;
-* then they ramp to 0 V, hold for thold, come back to vlow and hold again.
-*
-* A return's time runs from CPOUT crossing its range end (vhi coming down,
-* vlo going up) until the current stays within band of its value at the end
-* of the hold that follows.  It must settle within the first half of that
-* hold and stay within half of band over the second half, or the run
-* gives no figure.  t_top_us and t_low_us are the worse of the two copies.
+* A return must settle within the first half of its hold, or no figure.
 *-----------------------------------------------------------------------------
 
 .param iref    = 10u
@@ -59,6 +50,7 @@ vcp_f cp_f 0 pwl(0 {vmid} {t1} {vmid} {t2} {vdd} {t3} {vdd} {t4} {vtop} {t5} {vt
 rz_n rz_n cp_n 10k
 rz_f rz_f cp_f 10k
 
+* normal mode and fast lock, UP steered to CPOUT
 * VDD VDDL VSS IREF UP_L DN_L FL_L CPOUT RZ
 xn vdd vddl 0 iref_n vddl lo lo   cp_n rz_n fastlock_cp
 xf vdd vddl 0 iref_f vddl lo vddl cp_f rz_f fastlock_cp

@@ -1,18 +1,6 @@
 * startup.sp : power-up of the pump with UP or DN held
 *-----------------------------------------------------------------------------
-* Three copies of the block power up in one transient.  The supplies ramp
-* from zero over tramp, and each copy drives its own loop filter.
-*
-*   xa  UP_L held, filter discharged, IREF ramped with the supplies
-*   xb  UP_L held, filter discharged, IREF ramped tlate after the supplies
-*   xc  DN_L held, filter at VDD, IREF ramped with the supplies
-*
-* xc's capacitors return to VDD, so its filter starts at VDD and follows the
-* supply up.  t_up_us is the later of xa and xb, each counted from its IREF
-* reaching full value until CPOUT rises through vup for good, and t_dn_us
-* is counted likewise until xc's CPOUT falls through vdn for good.  A
-* crossing before IREF is full counts as 0, and a copy whose CPOUT ends on
-* the near side of its level gives no figure.
+* xc's filter returns to VDD, so it starts at VDD and follows the supply up.
 *-----------------------------------------------------------------------------
 
 .param iref  = 10u
@@ -59,6 +47,7 @@ rc  cp_c zc {rz}
 c1c zc   vdd {c1}
 rfc rz_c zc {rfl}
 
+* UP_L held, IREF with the supplies or tlate after them; DN_L held
 * VDD VDDL VSS IREF UP_L DN_L FL_L CPOUT RZ
 xa vdd vddl 0 iref_a vddl lo lo cp_a rz_a fastlock_cp
 xb vdd vddl 0 iref_b vddl lo lo cp_b rz_b fastlock_cp
