@@ -496,7 +496,10 @@ with the block layout.
        attempts (datasheet, section 5). ``.ci/run`` on a clean clone took
        2,041 s on 2 cores at commit ec0cee7, with quoted netlists, and
        1,612 s at commit f38b04a, of which fastlock_cp took 1,274 s (its
-       spec rows 843 s and its faults 430 s). Not yet (build step 5): every
+       spec rows 843 s and its faults 430 s). With the start-up and
+       recovery benches it took 2,079 s at commit ee69565 (taskset -c 0,1,
+       an empty HOME), of which fastlock_cp took 1,656 s (spec rows
+       1,197 s, faults 458 s). Not yet (build step 5): every
        kind of run timed on the extracted block and the budget redone from
        those times.
 
@@ -615,8 +618,8 @@ stay on signoff/pending until the settle deck is built.
        DMP follows CPOUT to 0.5 V, and the 64 kohm resistor then raises UP
        by 1.6% at 0.5 V.
      - low
-     - The clamps lie outside the range, VLO near 0.1 V and VHI about
-       0.13 V below VDD, and the pump bench prints RPL less DMP at 0.5 V,
+     - The clamps lie outside the range, VLO about 0.12 V and VHI about
+       0.13 V below VDD at tt, and the pump bench prints RPL less DMP at 0.5 V,
        0.9 V and 1.3 V.
      - In place on the schematic: the pump bench's replica points, and the
        nominal mismatch within 0.62% in both modes at every corner in CI

@@ -331,17 +331,21 @@ the reference input the fast-lock mismatch at ss was -0.65%, against
 64 kohm into DMP, never into the loop filter, and the reference carries
 that current on top of FEED's, 16 nA or 0.03% of 50 uA per millivolt.
 
-The servo holds RPL within two clamp levels, VLO near 0.1 V and VHI about
-0.13 V below VDD, so that outside the CPOUT range the P side keeps about
-the current it has at the range's ends. On the CPOUT side of the P pair a
+The servo holds RPL within two clamp levels, VLO and VHI, so that outside
+the CPOUT range the P side keeps about the current it has at the range's
+ends. On the CPOUT side of the P pair a
 pfet_01v8_lvt with its gate on VLO sits in series with the input device, so
 that side starves once CPOUT falls toward VLO and the pair holds RPL a
 little above VLO. On the CPOUT side of the N pair the cascode's gate is on
 VHI, so that side starves once CPOUT rises toward VHI and the pair holds
 RPL a little below VHI. VLO is 5 uA from the P bias line into a poly
 resistor of 3.3 um, and VHI is 5 uA on the N gate line through a poly
-resistor of 3.55 um from VDD. Section 5's start-up part gives why the
-clamps sit where they do.
+resistor of 3.55 um from VDD. With the resistor's 7.35 kohm per um at tt
+(64 kohm in 8.75 um, above) that puts VLO at about 0.12 V and VHI about
+0.13 V below VDD. The kit's model read 15% more at ss and 15% less at ff in
+an operating point of the servo's resistor alone (not kept), which moves
+both clamps by as much. The start-up part of this section gives why the clamps sit
+where they do.
 
 The cascode gate VCN is the drain of an nfet_01v8 diode of 1.5/5.3 um, and
 VCP the drain of a pfet_01v8 diode of 4/2.4 um drained by BP. Every bias
@@ -763,7 +767,12 @@ following near VHI, and PG winds about 60 mV below its value in the range
 before the clamp holds it (an exploratory operating point, not kept). The two benches together cost 64 s to 75 s of
 CPU per corner on the schematic, 36 s to 43 s for startup and 28 s to 31 s
 for recovery, each run alone on one core with the committed netlist and
-decks of commit 31f510d.
+decks of commit 31f510d. ``.ci/run`` on a clean clone with an empty HOME on
+two cores (taskset -c 0,1) took 2,079 s at commit ee69565: the virtual
+environment 78 s, the unit tests 214 s, the views 11 s, the ring check
+5 s, signoff/fastlock_cp.toml 1,656 s (spec rows 1,197 s, faults 458 s)
+and signoff/primitives.toml 112 s. Its figures equal those of the run at
+commit ee3b629 that the tables give.
 
 The clamps reach into the range only a little. The pump bench prints RPL
 less DMP, the voltage across the servo's resistor, with UP steered to
