@@ -50,6 +50,11 @@ def run_deck(folder: Path, name: str, text: str) -> subprocess.CompletedProcess:
     return done
 
 
+def run_figures(folder: Path, name: str, text: str, wanted: list[str]) -> dict:
+    """A deck's wanted figures; a failed run or a figure not printed raises."""
+    return figures_of(run_deck(folder, name, text).stdout, wanted)
+
+
 def kit_library() -> Path:
     """The kit's combined model library; a missing kit fails the test."""
     if "PDK_ROOT" not in os.environ:

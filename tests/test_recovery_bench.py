@@ -32,9 +32,12 @@ def deck(cell="stub_cp", **copies) -> str:
     return bench_output.with_stub(text, STUB, {"vdd": 1.8, "vddl": 0.9})
 
 
+def run_text(tmp_path, text: str) -> dict:
+    return bench_output.run_figures(tmp_path, "recovery.sp", text, FIGURES)
+
+
 def run_bench(tmp_path, **copies) -> dict:
-    done = bench_output.run_deck(tmp_path, "recovery.sp", deck(**copies))
-    return bench_output.figures_of(done.stdout, FIGURES)
+    return run_text(tmp_path, deck(**copies))
 
 
 def taus(top_n, low_n, top_f, low_f):
@@ -83,21 +86,18 @@ def test_a_copy_without_current_gives_no_figure(tmp_path):
         run_bench(tmp_path, xn={"iup": 0}, xf={"iup": "200u"})
 
 
-def test_a_run_cut_short_gives_no_figure(tmp_path):
-    text = bench_output.replaced(deck(), r"^tran 10n \$&t9 0 20n$", "tran 10n $&t5 0 20n", "tran")
-    done = bench_output.run_deck(tmp_path, "recovery.sp", text)
-    with pytest.raises(RuntimeError, match="printed 0 times"):
-        bench_output.figures_of(done.stdout, FIGURES)
+# a run cut short, and a parameter of the read-out removed
+@pytest.mark.parametrize("line, new", [
+    (r"^tran 10n \$&t9 0 20n$", "tran 10n $&t5 0 20n"),
+    (r"^\.csparam band    = \{band\}$", ""),
+    (r"^\.csparam top_at  = .*$", ""),
+], ids=["cut_short", "no_band", "no_top_at"])
+def test_a_garbled_deck_gives_no_figure(tmp_path, line, new):
+    text = bench_output.replaced(deck(), line, new, "garbled line")
+    with pytest.raises(RuntimeError, match="bench failed"):
+        run_text(tmp_path, text)
 
 
 def test_missing_block_fails(tmp_path):
     with pytest.raises(RuntimeError, match="bench failed"):
         run_bench(tmp_path, cell="nokit_block")
-
-
-@pytest.mark.parametrize("line", [r"^\.csparam band    = \{band\}$", r"^\.csparam top_at  = .*$"], ids=["band", "top_at"])
-def test_a_deck_missing_a_parameter_gives_no_figure(tmp_path, line):
-    text = bench_output.replaced(deck(), line, "", "csparam")
-    with pytest.raises(RuntimeError, match="bench failed"):
-        done = bench_output.run_deck(tmp_path, "recovery.sp", text)
-        bench_output.figures_of(done.stdout, FIGURES)

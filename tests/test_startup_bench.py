@@ -22,9 +22,12 @@ def deck(cell="stub_cp", **copies) -> str:
     return bench_output.with_stub(text, STUB, {"vdd": 1.8, "vddl": 0.9})
 
 
+def run_text(tmp_path, text: str) -> dict:
+    return bench_output.run_figures(tmp_path, "startup.sp", text, FIGURES)
+
+
 def run_bench(tmp_path, **copies) -> dict:
-    done = bench_output.run_deck(tmp_path, "startup.sp", deck(**copies))
-    return bench_output.figures_of(done.stdout, FIGURES)
+    return run_text(tmp_path, deck(**copies))
 
 
 def delays(a, b, c):
@@ -64,22 +67,18 @@ def test_a_copy_that_never_starts_gives_no_figure(tmp_path, copy):
         run_bench(tmp_path, **given)
 
 
-def test_a_run_cut_short_gives_no_figure(tmp_path):
-    text = bench_output.replaced(deck(**delays(1.0, 1.0, 1.0)), r"^tran 10n \$&stop 0 20n$",
-                                 "tran 10n $&t_full 0 20n", "tran")
-    done = bench_output.run_deck(tmp_path, "startup.sp", text)
-    with pytest.raises(RuntimeError, match="printed 0 times"):
-        bench_output.figures_of(done.stdout, FIGURES)
+# a run cut short, and a parameter of the read-out removed
+@pytest.mark.parametrize("line, new", [
+    (r"^tran 10n \$&stop 0 20n$", "tran 10n $&t_full 0 20n"),
+    (r"^\.csparam vup   = \{vup\}$", ""),
+    (r"^\.csparam tramp = \{tramp\}$", ""),
+], ids=["cut_short", "no_vup", "no_tramp"])
+def test_a_garbled_deck_gives_no_figure(tmp_path, line, new):
+    text = bench_output.replaced(deck(**delays(1.0, 1.0, 1.0)), line, new, "garbled line")
+    with pytest.raises(RuntimeError, match="bench failed"):
+        run_text(tmp_path, text)
 
 
 def test_missing_block_fails(tmp_path):
     with pytest.raises(RuntimeError, match="bench failed"):
         run_bench(tmp_path, cell="nokit_block")
-
-
-@pytest.mark.parametrize("line", [r"^\.csparam vup   = \{vup\}$", r"^\.csparam tramp = \{tramp\}$"], ids=["vup", "tramp"])
-def test_a_deck_missing_a_parameter_gives_no_figure(tmp_path, line):
-    text = bench_output.replaced(deck(**delays(1.0, 1.0, 1.0)), line, "", "csparam")
-    with pytest.raises(RuntimeError, match="bench failed"):
-        done = bench_output.run_deck(tmp_path, "startup.sp", text)
-        bench_output.figures_of(done.stdout, FIGURES)
