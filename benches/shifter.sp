@@ -1,10 +1,11 @@
-* shifter.sp : delay, shortest pulse and leakage of the level shifter
+* shifter.sp : delay, pulses, input load and leakage of the level shifter
 *-----------------------------------------------------------------------------
-* IN is a VDDL-level source with 50 ps edges.  Each output drives the gates
-* that it drives in the pump: OUT on GA and OUTB on GB of one 16 um and one
-* 48 um switch pair, with S at VDD - 0.3 V, DA and DB at 0.9 V, and B at VDD
-* from a source of its own, so that the pairs' well leakage is not counted
-* as the shifter's.
+* IN is a VDDL-level source with 50 ps edges, in series with a single-pole
+* source that stays at 0 V until the slowed reset pulse.  Each output drives
+* the gates that it drives in the pump: OUT on GA and OUTB on GB of one 16 um
+* and one 48 um switch pair, with S at VDD - 0.3 V, DA and DB at 0.9 V, and B
+* at VDD from a source of its own, so that the pairs' well leakage is not
+* counted as the shifter's.
 *
 * delay_ns        worst of both input edges and both outputs, from IN at
 *                 VDDL/2 to the output at VDD/2, in the last of three cycles
@@ -16,6 +17,10 @@
 *                 both outputs rail to rail, by bisection to 20 ps or better;
 *                 0.25 where a 250 ps pulse does, 1000 where a 3 ns one does not
 * reset_pulse_ok  1 where a 1.5 ns pulse takes both outputs rail to rail
+* reset_slow_ok   the same with single-pole edges of slow_edge, 10% to 90%,
+*                 the width still taken at VDDL/2
+* cin_ff          charge into IN from the start of its rising edge to the
+*                 start of its falling edge in the last cycle, over VDDL
 * static_na       VDD plus VDDL supply current, the worse of IN low and high
 * works           1 where both outputs sit at their rails in the 2 ns that end
 *                 0.5 ns before each input edge of the three cycles, and at
@@ -28,12 +33,21 @@
 * KLU halves the run time of the extracted cell
 .option klu
 
-.param tedge  = 50p
-.param period = 25n
+.param tedge     = 50p
+.param period    = 25n
+.param slow_edge = 500p
+
+.csparam slow_edge = {slow_edge}
 
 vdd  vdd  0 {vdd}
 vddl vddl 0 {vddl}
-vin  in   0 pulse(0 {vddl} 0.5n {tedge} {tedge} {period / 2 - tedge} {period})
+vin  in   slow pulse(0 {vddl} 0.5n {tedge} {tedge} {period / 2 - tedge} {period})
+
+* slowed reset pulse, held at 0 V until its run
+vstep step 0 pulse(0 0 0 1p 1p 1 2)
+rpole step pole 1k
+cpole pole 0 1p
+eslow slow 0 pole 0 1
 
 * IN OUT OUTB VDD VDDL VSS
 xdut in out outb vdd vddl 0 level_shifter
@@ -74,6 +88,10 @@ let delay       = 0
 let skew        = 0
 let works       = 1
 let reset_ok    = 0
+let cin         = 0
+let slow_tau    = 0
+let slow_ok     = 0
+let slow_valid  = 0
 let failed      = 0
 let passed      = 0
 let width       = 0
@@ -126,6 +144,10 @@ end
 if delay ge never * 1n
   let skew = never * 1n
 end
+
+* input capacitance from the charge of the last rising edge
+meas tran q_in integ i(vin) from=$&rise_start to=$&fall_start
+let cin = -q_in / vddl_level
 
 * rails before each edge; up is the output that IN has sent high
 let high       = 1
@@ -187,12 +209,35 @@ while 1
   end
 end
 
+* The reset pulse again through one pole, whose 10% to 90% time is
+* slow_edge.  The pole must let the pulse reach VDDL within 2%, or the run
+* gives no figure.
+let slow_tau = slow_edge / ln(9)
+let flat     = reset_width - 1p
+let stop     = pulse_start + reset_width + 4 * slow_tau + settle
+if (slow_tau gt 0) and (reset_width ge 4 * slow_tau)
+  let pole_ohm = slow_tau / 1p
+  alter rpole = $&pole_ohm
+  alter @vin[pulse]   = [ 0 0 0 1p 1p 1 2 ]
+  alter @vstep[pulse] = [ 0 $&vddl_level $&pulse_start 1p 1p $&flat $&stop ]
+  tran 1p $&stop 0 $&pulse_step
+  let last = length(time) - 1
+  let ok   = (vecmax(v(out)) ge 0.9 * vdd_level) and (vecmin(v(outb)) le 0.1 * vdd_level)
+  let ok   = ok and (v(out)[last] le 0.1 * vdd_level) and (v(outb)[last] ge 0.9 * vdd_level)
+  let slow_ok    = ok
+  let slow_valid = 1
+else
+  echo "shifter: slow_edge is too slow for the reset width"
+end
+
 let delay_ns       = 1e9 * delay
 let pass           = delay_ns le 3
 let skew_ns        = 1e9 * skew
 let min_pulse_ns   = 1e9 * passed
 let reset_pulse_ok = reset_ok
 let static_na      = 1e9 * static
+let cin_ff         = 1e15 * cin
+let reset_slow_ok  = slow_ok
 echo "delay_ns = $&delay_ns"
 echo "pass = $&pass"
 echo "skew_ns = $&skew_ns"
@@ -200,5 +245,9 @@ echo "min_pulse_ns = $&min_pulse_ns"
 echo "reset_pulse_ok = $&reset_pulse_ok"
 echo "static_na = $&static_na"
 echo "works = $&works"
+echo "cin_ff = $&cin_ff"
+if slow_valid
+  echo "reset_slow_ok = $&reset_slow_ok"
+end
 .endc
 .end

@@ -2,6 +2,7 @@
 # test_shifter_bench.py : arithmetic of the shifter bench on stand-in cells
 # ----------------------------------------------------------------------------
 
+import math
 import re
 from pathlib import Path
 
@@ -13,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "shifter.sp"
 STUB = ROOT / "tests" / "cases" / "shifter_stub.sp"
 
-FIGURES = ["delay_ns", "pass", "skew_ns", "min_pulse_ns", "reset_pulse_ok", "static_na", "works"]
+FIGURES = ["delay_ns", "pass", "skew_ns", "min_pulse_ns", "reset_pulse_ok", "static_na", "works",
+           "cin_ff", "reset_slow_ok"]
 LOADS   = ["xl16", "xl48"]
 
 # stub delays in ns, levels in parts of VDD, currents in A
@@ -21,7 +23,7 @@ BASE = {"vdd": 1.8, "vddl": 0.9,
         "rise_out": 1, "fall_out": 1, "fall_outb": 1, "rise_outb": 1,
         "swing_out": 1, "swing_outb": 1, "bottom": 0,
         "i_low": 0, "i_high": 0, "i_vddl": 0,
-        "min_pulse": 0.5, "hold": 1}
+        "min_pulse": 0.5, "hold": 1, "c_in": "1f"}
 
 # the edge measures that may find no crossing, as in the bench's may_fail
 ALLOWED = r"Error: measure\s+delay_(rise|fall)_outb?\s"
@@ -30,6 +32,14 @@ NEVER        = 1000
 DELAY_TOL    = 0.010
 RESOLUTION   = 0.020
 STUB_MINIMUM = 0.8137
+
+# The slowed pulse is 1.5 ns wide at VDDL/2 with single-pole edges of
+# 0.5 ns, 10% to 90%.  Its two edges take 2 tau ln 2 together from the part
+# of IN above VDDL/2 that stub_pulse integrates, which must reach
+# min_pulse - 25 ps.
+SLOW_EDGE    = 0.5
+SLOW_TAU     = SLOW_EDGE / math.log(9)
+SLOW_MINIMUM = 1.5 - 2 * SLOW_TAU * math.log(2) + 0.025
 
 
 def figures_of(output: str, wanted=FIGURES) -> dict:
@@ -44,8 +54,8 @@ def edges_of(output: str) -> dict:
     return found
 
 
-def run_bench(tmp_path, cell="stub_shifter", reset_width=None, **given) -> dict:
-    text = bench_output.replaced(DECK.read_text(), r"^(xdut\s.*\s)level_shifter$", rf"\g<1>{cell}", "xdut")
+def run_bench(tmp_path, cell="stub_shifter", reset_width=None, deck=None, wanted=FIGURES, **given) -> dict:
+    text = bench_output.replaced(deck or DECK.read_text(), r"^(xdut\s.*\s)level_shifter$", rf"\g<1>{cell}", "xdut")
     for load in LOADS:
         text = bench_output.replaced(text, rf"^({load}\s.*\s)switch_plvt_\S+$", r"\g<1>stub_load", load)
     if reset_width is not None:
@@ -57,7 +67,7 @@ def run_bench(tmp_path, cell="stub_shifter", reset_width=None, **given) -> dict:
               if re.match(r"\s*(error|warning)\b", line, re.I) and not re.match(ALLOWED, line)]
     if errors:
         raise RuntimeError(f"bench failed: {errors[0]}")
-    figures = figures_of(done.stdout)
+    figures = figures_of(done.stdout, wanted)
     figures.update(edges_of(done.stdout))
     return figures
 
@@ -108,6 +118,7 @@ def test_an_output_that_never_crosses_fails(tmp_path, swing):
     assert figures["skew_ns"] >= NEVER
     assert figures["works"] == 0
     assert figures["reset_pulse_ok"] == 0
+    assert figures["reset_slow_ok"] == 0
     assert figures["min_pulse_ns"] >= NEVER
 
 
@@ -124,6 +135,7 @@ def test_rail_levels(tmp_path, given, rails):
     assert figures["pass"] == 1
     assert figures["works"] == rails
     assert figures["reset_pulse_ok"] == rails
+    assert figures["reset_slow_ok"] == rails
 
 
 # works: both outputs at their rails at the end of every half period
@@ -147,8 +159,9 @@ def test_the_search_finds_the_stub_minimum(found_pulse):
 
 @pytest.mark.parametrize("offset, passed", [(RESOLUTION, 1), (-RESOLUTION, 0)])
 def test_a_pulse_either_side_of_the_minimum(tmp_path, found_pulse, offset, passed):
+    # a reset width this short leaves no room for the slowed pulse
     figures = run_bench(tmp_path, cell="stub_pulse", min_pulse=STUB_MINIMUM,
-                        reset_width=round(found_pulse + offset, 6))
+                        reset_width=round(found_pulse + offset, 6), wanted=FIGURES[:-1])
     assert figures["reset_pulse_ok"] == passed
 
 
@@ -157,6 +170,15 @@ def test_reset_pulse_against_the_stub_minimum(tmp_path, minimum, passed):
     figures = run_bench(tmp_path, cell="stub_pulse", min_pulse=minimum)
     assert figures["reset_pulse_ok"] == passed
     assert minimum <= figures["min_pulse_ns"] <= minimum + RESOLUTION
+
+
+# reset pulse with slowed edges
+
+@pytest.mark.parametrize("offset, passed", [(-RESOLUTION, 1), (RESOLUTION, 0)], ids=["inside", "past"])
+def test_slow_reset_pulse_against_the_stub_minimum(tmp_path, offset, passed):
+    figures = run_bench(tmp_path, cell="stub_pulse", min_pulse=round(SLOW_MINIMUM + offset, 6))
+    assert figures["reset_pulse_ok"] == 1
+    assert figures["reset_slow_ok"] == passed
 
 
 def test_no_pulse_up_to_3_ns_passes(tmp_path):
@@ -180,8 +202,33 @@ def test_static_current_of_the_worse_state(tmp_path, low, high):
     assert figures["static_na"] == pytest.approx(72, rel=1e-6)
 
 
+# input capacitance: the rising edge's charge over VDDL
+
+@pytest.mark.parametrize("farads, femtofarads", [("20f", 20), ("45f", 45)])
+def test_a_known_input_capacitance_reads_back(tmp_path, farads, femtofarads):
+    assert run_bench(tmp_path, c_in=farads)["cin_ff"] == pytest.approx(femtofarads, rel=0.01)
+
+
+def test_input_capacitance_at_another_vddl(tmp_path):
+    assert run_bench(tmp_path, vddl=0.8, c_in="45f")["cin_ff"] == pytest.approx(45, rel=0.01)
+
+
 # missing input
 
 def test_a_missing_cell_fails(tmp_path):
     with pytest.raises(RuntimeError, match="bench failed"):
         run_bench(tmp_path, cell="nokit_shifter")
+
+
+@pytest.mark.parametrize("edge", ["0", "1n"], ids=["none", "too_slow"])
+def test_a_slow_edge_that_cannot_be_run_gives_no_figure(tmp_path, edge):
+    deck = bench_output.replaced(DECK.read_text(), r"^\.param slow_edge = \S+$", f".param slow_edge = {edge}",
+                                 "slow_edge")
+    with pytest.raises(RuntimeError, match="reset_slow_ok printed 0 times"):
+        run_bench(tmp_path, deck=deck)
+
+
+def test_a_missing_slow_edge_fails(tmp_path):
+    deck = bench_output.replaced(DECK.read_text(), r"^\.param slow_edge = \S+$", "", "slow_edge")
+    with pytest.raises(RuntimeError, match="bench failed"):
+        run_bench(tmp_path, deck=deck)

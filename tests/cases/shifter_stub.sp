@@ -31,6 +31,7 @@ bout  OUT  VSS v = v(VDD) * {bottom} + ({swing_out} - {bottom}) * v(VDD) * (v(IN
 boutb OUTB VSS v = v(VDD) * {bottom} + ({swing_outb} - {bottom}) * v(VDD) * (v(IN) > v(VDDL) / 2 ? 1 - min(max(20 * (v(high) - {fall_outb} + 0.0125) + 0.5, 0), 1) : min(max(20 * (v(low) - {rise_outb} + 0.0125) + 0.5, 0), 1))
 bvdd  VDD  VSS i = v(IN) > v(VDDL) / 2 ? {i_high} : {i_low}
 bvddl VDDL VSS i = {i_vddl}
+cin   IN   VSS {c_in}
 .ends
 
 * Passes a pulse of min_pulse or longer, VDDL/2 to VDDL/2, rail to rail.  q
