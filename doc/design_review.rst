@@ -40,7 +40,9 @@ The findings are listed in the following table.
        min_pulse_ns and reset_pulse_ok on the extracted shifter cell. The
        project rows shifter_reset_pulse and shifter_reset_pulse_mc hold a
        1.5 ns pulse through at every corner and on 40 samples at ss,
-       VDDL 0.8 V, -40 C and 100 C. Not yet (build steps 4 and 5): a pump
+       VDDL 0.8 V, -40 C and 100 C, and shifter_reset_slow and
+       shifter_reset_slow_mc hold it with the 0.5 ns input edges of the
+       block datasheet, section 2. Not yet (build steps 4 and 5): a pump
        sweep of charge per cycle against UP/DN skew, and the shifter's delay
        in the extracted block against the cell's figure.
    * - DR2
@@ -571,9 +573,10 @@ schematic gave DR26, a thin margin at ss.
 
 A review of the P gate servo worked the block through power-up, both rails
 and the mode changes on the schematic of commit b230674. It gave DR27,
-DR30 and DR35, which are taken here, and DR28, DR29 and DR31 to DR34,
-which concern the speed-up legs, the settle deck and the run budget and
-stay on signoff/pending until the settle deck is built.
+DR30 and DR35, which are taken here, DR28, whose row the pump as drawn
+fails, and DR29 and DR31 to DR34, which concern the speed-up legs, the
+settle deck and the run budget. DR28, DR29 and DR31 to DR34 stay on
+signoff/pending until the settle deck is built.
 
 .. list-table::
    :header-rows: 1
@@ -601,6 +604,12 @@ stay on signoff/pending until the settle deck is built.
        startup_up and startup_dn, 2.1 us to 2.6 us and 0 us at tt, ss and
        ff, and its read-out on a stand-in (tests/test_startup_bench.py).
        Not yet (build step 5): the same rows on the extracted block.
+   * - DR28
+     - The static phase offset at lock moves at fast-lock exit.
+     - high
+     - Every switch pair is driven with matched edges.
+     - Not yet: the settle deck's lock runs are not built, and the pump as
+       drawn fails offset_shift by far more than 5 ps at ss and ff.
    * - DR30
      - With CPOUT held at VDD, RPL can't follow above about 1.5 V at ss,
        and the servo drives PG toward ground. When CPOUT comes back at

@@ -52,7 +52,9 @@ is given here.
 =======
 
 The pins of fastlock_cp are given in the following table. Every pin is
-labelled on metal in the top cell.
+labelled on metal in the top cell. The input capacitance and the slowest
+edge of the logic pins are those of one level shifter cell, before the
+block's wiring.
 
 .. list-table::
    :header-rows: 1
@@ -61,42 +63,72 @@ labelled on metal in the top cell.
      - Direction
      - Domain
      - Function
+     - Input capacitance
+     - Slowest edge, 10% to 90%
    * - VDD
      - supply
      - 1.8 V
      - pump and shifter output supply
+     -
+     -
    * - VDDL
      - supply
      - 0.9 V
      - logic domain of UP_L, DN_L and FL_L
+     -
+     -
    * - VSS
      - ground
      -
      - common ground and substrate
+     -
+     -
    * - IREF
      - input
      -
      - 10 uA reference current, sunk by the block
+     -
+     -
    * - UP_L
      - input
      - VDDL
      - charge request from the PFD
+     - 37 fF to 50 fF
+     - 0.5 ns
    * - DN_L
      - input
      - VDDL
      - discharge request from the PFD
+     - 37 fF to 50 fF
+     - 0.5 ns
    * - FL_L
      - input
      - VDDL
      - fast-lock active
+     - 37 fF to 50 fF
+     - 0.5 ns
    * - CPOUT
      - output
      - VDD
      - pump output to the loop filter
+     -
+     -
    * - RZ
      - analog
      - VDD
      - switched end of the fast-lock resistor path
+     -
+     -
+
+With edges of 0.5 ns or faster, a reset pulse that is 1.5 ns wide at
+VDDL/2 on UP_L and DN_L reaches the switch gates at every corner and on
+every sample of the shifter rows (rows shifter_reset_slow and
+shifter_reset_slow_mc). Slower edges lose the pulse at ss and -40 C, and
+so does a driver whose slow rise narrows the pulse at the pin. An lvt
+inverter on VDDL with an inv_4's widths is such a driver, and it fails.
+The level shifter datasheet, section 4, gives the runs. FL_L carries no
+short pulse, and the same drive is given for it because that is the drive
+that the rows check.
 
 3. Dump-node follower
 =====================

@@ -154,3 +154,75 @@ The fault shifter_std_vt (tests/faults/shifter_std_vt.patch) draws the input
 pair in nfet_01v8. The fault run rebuilds the views and must fail
 shifter_yield, and in the run above it did, with no sample passing at
 -40 C.
+
+Input drive
+-----------
+
+The input pair needs IN close to VDDL at ss and -40 C, so the edge rate of
+the driver counts as well as the pulse width. The bench therefore repeats
+the reset pulse with both edges shaped by one pole whose 10% to 90% time is
+0.5 ns, the width still 1.5 ns at VDDL/2. The rows shifter_reset_slow, at
+every corner at -40 C and 100 C, and shifter_reset_slow_mc, on the 40
+samples of the yield row's conditions, hold that this pulse takes both
+outputs rail to rail. UP_L, DN_L and FL_L must therefore be driven with
+edges of 0.5 ns or faster, 10% to 90%. A single pole is used rather than a
+linear ramp because its slow tail near VDDL is what a real driver gives
+and what the input pair is sensitive to. In scratch runs at ss, -40 C and
+VDDL 0.8 V a linear ramp passed up to 0.9 ns and one pole up to 0.7 ns.
+
+The slowest single-pole edge that passes was found by runs of the bench in
+50 ps steps (``signoff sim signoff/fastlock_cp.toml shifter`` with
+``--at slow_edge=0.5n,0.55n,...,0.8n``, nominal devices, and with 40
+samples at ss for 0.55 ns and 0.6 ns, at commit a74a455). The bench takes
+edges up to 0.82 ns, since the pulse must reach VDDL within 2%. The results
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Condition
+     - Slowest edge that passes (ns)
+   * - tt
+     - -40 C, 27 C and 100 C
+     - 0.8, the longest run
+   * - ss
+     - 100 C, VDDL 0.81 V and 0.8 V
+     - 0.8, the longest run
+   * - ss
+     - -40 C, VDDL 0.81 V
+     - 0.75
+   * - ss
+     - -40 C, VDDL 0.8 V
+     - 0.7
+   * - ss
+     - -40 C, VDDL 0.8 V, 40 samples
+     - 0.55, with one sample lost at 0.6 ns
+   * - ff
+     - -40 C and 100 C
+     - 0.8, the longest run
+
+The stated 0.5 ns keeps 50 ps below the slowest edge that every sample
+passes. Slower edges lose the reset pulse at ss and -40 C.
+
+The 1.5 ns is the width at the pin. A driver whose rise is slower than its
+fall narrows the PFD's pulse before it reaches IN. In runs with IN driven
+from an inverter on VDDL of pfet_01v8_lvt 4/0.35 um and nfet_01v8_lvt
+2.6/0.15 um (the widths of an inv_4) whose own input was low for 1.5 ns, at
+ss, -40 C and VDDL 0.81 V with the extracted cell and the bench's loads, IN
+rose in 0.86 ns and fell in 0.53 ns, the pulse was 1.32 ns wide at VDDL/2,
+and neither output moved. That drive fails. An inverter of an inv_6's
+widths (0.59 ns rise, 1.33 ns at the pin) failed as well, and those of an
+inv_8's (0.45 ns, 1.36 ns) and an inv_12's (0.32 ns, 1.39 ns) passed. The
+results were the same at VDDL 0.8 V, and at ss and 100 C all four drives
+passed. These runs were made with scratch decks and are not kept.
+
+The input capacitance is the charge that IN takes on its rising edge in the
+bench's last cycle, over VDDL, and the stretch row
+shifter_input_capacitance prints it. It lies between 37 fF (ss, -40 C) and
+50 fF (ff, 100 C), and between 36 fF and 43 fF over the 40 samples at
+VDDL 0.8 V in the sweep above. The gate area on IN (the VDDL inverter's
+pfet of 2.8 um2 and nfet of 0.3 um2, and one input transistor of 1.2 um2)
+gives 36 fF at 8.3 fF/um2, before overlap and wiring. A scratch run at ss,
+-40 C and VDDL 0.8 V with a 5 ps time step read 1.1% more than the bench's
+100 ps step.
