@@ -52,7 +52,7 @@ is given here.
 =======
 
 The pins of fastlock_cp are given in the following table. Every pin is
-labelled on metal in the top cell. The input capacitance and the slowest
+labelled on metal in the top cell. The input capacitance and the input
 edge of the logic pins are those of one level shifter cell, before the
 block's wiring.
 
@@ -64,7 +64,7 @@ block's wiring.
      - Domain
      - Function
      - Input capacitance
-     - Slowest edge, 10% to 90%
+     - Input edge, 10% to 90%
    * - VDD
      - supply
      - 1.8 V
@@ -94,19 +94,19 @@ block's wiring.
      - VDDL
      - charge request from the PFD
      - 37 fF to 50 fF
-     - 0.5 ns
+     - 0.5 ns or faster
    * - DN_L
      - input
      - VDDL
      - discharge request from the PFD
      - 37 fF to 50 fF
-     - 0.5 ns
+     - 0.5 ns or faster
    * - FL_L
      - input
      - VDDL
      - fast-lock active
      - 37 fF to 50 fF
-     - 0.5 ns
+     - 0.5 ns or faster
    * - CPOUT
      - output
      - VDD
@@ -121,14 +121,15 @@ block's wiring.
      -
 
 With edges of 0.5 ns or faster, a reset pulse that is 1.5 ns wide at
-VDDL/2 on UP_L and DN_L reaches the switch gates at every corner and on
-every sample of the shifter rows (rows shifter_reset_slow and
-shifter_reset_slow_mc). Slower edges lose the pulse at ss and -40 C, and
-so does a driver whose slow rise narrows the pulse at the pin. An lvt
-inverter on VDDL with an inv_4's widths is such a driver, and it fails.
-The level shifter datasheet, section 4, gives the runs. FL_L carries no
-short pulse, and the same drive is given for it because that is the drive
-that the rows check.
+VDDL/2 on UP_L or DN_L takes the level shifter's outputs rail to rail into
+the switch gates at every corner and on the 40 samples at ss, VDDL 0.8 V,
+-40 C and 100 C (rows shifter_reset_slow and shifter_reset_slow_mc).
+Slower edges lose the pulse at ss, -40 C and VDDL 0.8 V, 0.6 ns on one
+of those samples and 0.75 ns on nominal devices. A driver whose slow rise narrows
+the pulse at the pin loses it too, and an lvt inverter on VDDL with an
+inv_4's widths is such a driver. The level shifter datasheet, section 4,
+gives the runs. FL_L carries no short pulse, and the same drive is given
+for it because that is the drive that the rows check.
 
 3. Dump-node follower
 =====================
