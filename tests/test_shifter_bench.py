@@ -161,7 +161,8 @@ def test_the_search_finds_the_stub_minimum(found_pulse):
 def test_a_pulse_either_side_of_the_minimum(tmp_path, found_pulse, offset, passed):
     # a reset width this short leaves no room for the slowed pulse
     figures = run_bench(tmp_path, cell="stub_pulse", min_pulse=STUB_MINIMUM,
-                        reset_width=round(found_pulse + offset, 6), wanted=FIGURES[:-1])
+                        reset_width=round(found_pulse + offset, 6),
+                        wanted=[name for name in FIGURES if name != "reset_slow_ok"])
     assert figures["reset_pulse_ok"] == passed
 
 
