@@ -1,34 +1,5 @@
 * shifter.sp : delay, pulses, input load and leakage of the level shifter
 *-----------------------------------------------------------------------------
-* IN is a VDDL-level source with 50 ps edges, in series with a single-pole
-* source that stays at 0 V until the slowed reset pulse.  Each output drives
-* the gates that it drives in the pump: OUT on GA and OUTB on GB of one 16 um
-* and one 48 um switch pair, with S at VDD - 0.3 V, DA and DB at 0.9 V, and B
-* at VDD from a source of its own, so that the pairs' well leakage is not
-* counted as the shifter's.
-*
-* delay_ns        worst of both input edges and both outputs, from IN at
-*                 VDDL/2 to the output at VDD/2, in the last of three cycles
-*                 at 40 MHz; 1000 where an output does not cross
-* pass            1 where delay_ns is 3 or less, else 0
-* skew_ns         OUTB crossing less OUT crossing, at the input edge where it
-*                 is larger in size; 1000 where an output does not cross
-* min_pulse_ns    shortest positive input pulse, VDDL/2 to VDDL/2, that takes
-*                 both outputs rail to rail, by bisection to 20 ps or better;
-*                 0.25 where a 250 ps pulse does, 1000 where a 3 ns one does not
-* reset_pulse_ok  1 where a 1.5 ns pulse takes both outputs rail to rail
-* reset_slow_ok   the same with single-pole edges of slow_edge, 10% to 90%,
-*                 the width still taken at VDDL/2
-* cin_ff          charge into IN from the start of its rising edge to the
-*                 start of its falling edge in the last cycle, over VDDL
-* static_na       VDD plus VDDL supply current, the worse of IN low and high
-* works           1 where both outputs sit at their rails in the 2 ns that end
-*                 0.5 ns before each input edge of the three cycles, and at
-*                 the end of the third
-*
-* Rail to rail: OUT above 90% of VDD and OUTB below 10% at some time, and OUT
-* below 10% and OUTB above 90% at the end of the run, 4 ns after the pulse.
-*-----------------------------------------------------------------------------
 
 * KLU halves the run time of the extracted cell
 .option klu
@@ -52,7 +23,9 @@ eslow slow 0 pole 0 1
 * IN OUT OUTB VDD VDDL VSS
 xdut in out outb vdd vddl 0 level_shifter
 
-* loads: DA GA S DB GB B
+* Loads: DA GA S DB GB B.  Each output drives the gates that it drives in
+* the pump, and B has a source of its own, so that the pairs' well leakage
+* is not counted as the shifter's.
 vs   s 0 {vdd - 0.3}
 vd   d 0 0.9
 vb   b 0 {vdd}

@@ -134,6 +134,42 @@ VDD and OUTB 10%, and both return. The project rows shifter_reset_pulse and
 shifter_reset_pulse_mc hold the 1.5 ns PFD reset pulse through at every
 corner and on the 40 samples of the yield row's conditions.
 
+The bench prints the figures in the following table. A delay or skew of
+1000 ns stands for an output that does not cross.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - delay_ns
+     - worst delay of both input edges and both outputs in the last of
+       three cycles at 40 MHz
+   * - pass
+     - 1 where delay_ns is 3 or less
+   * - skew_ns
+     - OUTB crossing less OUT crossing, at the input edge where it is
+       larger in size
+   * - min_pulse_ns
+     - shortest input pulse, VDDL/2 to VDDL/2, that takes both outputs rail
+       to rail, 0.25 where a 250 ps pulse does and 1000 where a 3 ns pulse
+       does not
+   * - reset_pulse_ok
+     - 1 where a 1.5 ns pulse with 50 ps edges takes both outputs rail to
+       rail
+   * - reset_slow_ok
+     - the same with single-pole edges of 0.5 ns, 10% to 90%, and the
+       width still taken at VDDL/2
+   * - cin_ff
+     - charge into IN from the start of its rising edge to the start of its
+       falling edge in the last cycle, over VDDL
+   * - static_na
+     - VDD plus VDDL supply current, the worse of IN low and IN high
+   * - works
+     - 1 where both outputs sit at their rails in the 2 ns that end 0.5 ns
+       before each input edge of the three cycles, and at the end of the
+       third
+
 .. include:: level_shifter_tables.rst
 
 The yield row holds with every sample passing at both temperatures. The
@@ -217,9 +253,8 @@ inv_8's (0.45 ns, 1.36 ns) and an inv_12's (0.32 ns, 1.39 ns) passed. The
 results were the same at VDDL 0.8 V, and at ss and 100 C all four drives
 passed. These runs were made with scratch decks and are not kept.
 
-The input capacitance is the charge that IN takes on its rising edge in the
-bench's last cycle, over VDDL, and the stretch row
-shifter_input_capacitance prints it. It lies between 37 fF (ss, -40 C) and
+The stretch row shifter_input_capacitance prints the input capacitance
+cin_ff. It lies between 37 fF (ss, -40 C) and
 50 fF (ff, 100 C), and between 36 fF and 43 fF over the 40 samples at
 VDDL 0.8 V in the sweep above. The gate area on IN (the VDDL inverter's
 pfet of 2.8 um2 and nfet of 0.3 um2, and one input transistor of 1.2 um2)
