@@ -124,12 +124,12 @@ With edges of 0.5 ns or faster, a reset pulse that is 1.5 ns wide at
 VDDL/2 on UP_L or DN_L takes the level shifter's outputs rail to rail into
 the switch gates at every corner and on the 40 samples at ss, VDDL 0.8 V,
 -40 C and 100 C (rows shifter_reset_slow and shifter_reset_slow_mc).
-Slower edges lose the pulse at ss, -40 C and VDDL 0.8 V, 0.6 ns on one
-of those samples and 0.75 ns on nominal devices. A driver whose slow rise narrows
-the pulse at the pin loses it too, and an lvt inverter on VDDL with an
-inv_4's widths is such a driver. The level shifter datasheet, section 4,
-gives the runs. FL_L carries no short pulse, and the same drive is given
-for it because that is the drive that the rows check.
+Slower edges lose the pulse at ss and -40 C, and so does a driver whose
+slow rise narrows the pulse at the pin, such as an lvt inverter on VDDL
+with an inv_4's widths. The level shifter datasheet, section 4, gives the
+runs and the slowest edge at each corner. FL_L carries no short pulse, and
+the same drive is given for it because that is the drive that the rows
+check.
 
 3. Dump-node follower
 =====================
